@@ -41,7 +41,7 @@ Pins
 Capacitors
 ----------
 
-The prewarp runs at the OTA's typical A0 (304.49 at tt, from design/ota_gain.json) and ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
+The prewarp runs at the OTA's typical A0 (306.26 at tt, from design/ota_gain.json) and ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ The prewarp runs at the OTA's typical A0 (304.49 at tt, from design/ota_gain.jso
      - Drawn
      - Plates (top, bottom)
    * - C1
-     - 26.181947
-     - 25 units and 11.850 um
+     - 26.182498
+     - 25 units and 11.855 um
      - s1, v1
    * - Ch1
      - 1
@@ -64,8 +64,8 @@ The prewarp runs at the OTA's typical A0 (304.49 at tt, from design/ota_gain.jso
      - 1 unit each
      - summing side, driven side
    * - C2, Ch2
-     - 26.097528
-     - 25 units and 10.990 um each
+     - 26.098565
+     - 25 units and 11.000 um each
      - s2, vout and x2, hp2
    * - C3
      - 1

@@ -1,7 +1,7 @@
 OTA
 ===
 
-The OTA is a single-stage transconductance amplifier of 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) on vdda. A PMOS input pair with a PMOS tail drives an NMOS current-mirror load, so the output stage sits against vss and a ripple on vdda reaches the output only as a common-mode current through the tail. The cell contains its tail mirror and takes a bias current at ``ibias``. In the filter this current comes from the on-block constant-gm reference, and the benches feed it from a source.
+The OTA is a single-stage transconductance amplifier of 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) on vdda. A PMOS input pair with a PMOS tail drives an NMOS current-mirror load, so the output stage sits against vss and a ripple on vdda reaches the output only as a common-mode current through the tail. The input pair sits in its own n-well, tied to its common source (the tail node). With the well on vdda, a ripple on vdda reached the second integrator's summing node through the pair's well and held the filter's supply rejection at 1 kHz near 30 dB (doc/benches.rst). Tying the well to the tail also removes the pair's body effect. The cell contains its tail mirror and takes a bias current at ``ibias``. In the filter this current comes from the on-block constant-gm reference, and the benches feed it from a source.
 
 Ports
 -----
@@ -26,7 +26,7 @@ Ports
      - bias current sink, 1 uA drawn out of the pin (gate and drain of the bias diode)
    * - vdda
      - supply
-     - 3.0 to 3.6 V, also the n-well of every PMOS device
+     - 3.0 to 3.6 V, also the n-well of the tail and bias devices
    * - vss
      - ground
      - ground and substrate
@@ -41,7 +41,7 @@ We size in this order:
 - The tail carries two bias units (2 uA), so each side carries 1 uA and the supply current is 3 uA with the bias diode.
 - The input pair is set at gm/Id = 12 and the load at gm/Id = 14. Every pair of lengths from 1, 2, 4 and 8 um is tried, and the pair with the least gate area is kept among those that give A0 of at least 49 dB (46 dB plus 3 dB of margin) and lose at most 2.5 dB at either end of the output range. The loss at vcm - 0.6 V is estimated from the load's table at Vds = 0.6 V, and the loss at vcm + 0.6 V from the pair's table at Vsd = Vsg - 0.6 V.
 - Widths follow from Id/W at the chosen gm/Id, split into two units a side and rounded up to 0.5 um. The tail is set at gm/Id = 10 with L = 4 um.
-- The unity-gain frequency is gm/(2 pi CL) at 10 pF, the phase margin comes from the mirror pole, and the input range at ss, -40 C and 3.0 V is vdd_min - 2/(gm/Id)tail - Vsg, with the pair's body bias iterated.
+- The unity-gain frequency is gm/(2 pi CL) at 10 pF, the phase margin comes from the mirror pole, and the input range at ss, -40 C and 3.0 V is vdd_min - 2/(gm/Id)tail - Vsg. The pair's tables are taken with no body bias, since its well sits on the tail.
 
 The chosen sizes are 2 x 11.5/8 um a side for the pair, 2 x 7.5/8 um a side for the mirror, and 6.5/4 um units for the bias diode (one) and the tail (two). The table compares the estimates with the bench at tt.
 
@@ -52,20 +52,23 @@ The chosen sizes are 2 x 11.5/8 um a side for the pair, 2 x 7.5/8 um a side for 
      - Estimate
      - Bench at tt, extracted
    * - A0 (dB)
-     - 49.37
-     - 49.67
+     - 49.52
+     - 49.72
    * - A0 at vcm - 0.6 V (dB)
-     - 47.11
-     - 47.76
+     - 47.23
+     - 47.80
+   * - A0 at vcm + 0.6 V (dB)
+     - 48.73
+     - 49.36
    * - unity-gain frequency (kHz)
      - 191.0
-     - 195.0
+     - 195.7
    * - phase margin (deg)
      - 87.5
      - 88.2
    * - supply current (uA)
      - 3.00
-     - 2.98
+     - 2.99
 
 Bench
 -----
@@ -107,55 +110,124 @@ These figures come from ``signoff run signoff/ota.toml`` on the extracted netlis
      - sf_cold
    * - a0_db
      - at least 43
+     - 49.72
+     - 49.59
+     - 49.66
+     - 49.64
+     - 49.61
+   * - ugf_khz
+     - at least 100
+     - 195.7
+     - 219.8
+     - 177.0
+     - 179.5
+     - 221.8
+   * - phase_margin_deg
+     - at least 60
+     - 88.2
+     - 88.3
+     - 88.2
+     - 88.2
+     - 88.3
+   * - idd_ua
+     - at most 10
+     - 2.99
+     - 2.95
+     - 2.99
+     - 3.02
+     - 2.99
+   * - icm_max_v
+     - at least 1.3
+     - 1.95
+     - 1.55
+     - 1.77
+     - 2.37
+     - 2.08
+   * - gain_ratio_low
+     - at least 0.708
+     - 0.802
+     - 0.836
+     - 0.775
+     - 0.775
+     - 0.834
+   * - gain_ratio_high
+     - at least 0.708
+     - 0.959
+     - 0.997
+     - 0.826
+     - 0.749
+     - 1.001
+
+A0 moves by only 0.13 dB over the corners. The largest value of 1/A - 1/A0(tt) is 4.9e-5 (ss_cold), far inside the 0.00269 that the prewarp's corner check applies. The same run gives an input offset of -1.03 mV mean with 6.23 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
+
+Tying the pair's well to the tail lowered its threshold, so the tail node sits lower and the pair has less drain-source voltage when vout is at vcm + 0.6 V. gain_ratio_high fell from 0.992 to 0.749 at fs_hot and from 1.005 to 0.959 at tt, against its limit of 0.708. The other rows moved by less than 0.1 dB or 3 %, icm_max_v rose by about 50 mV at every corner, and the offset's 3 sigma went from 4.86 to 6.23 mV. The table gives the four main figures with the well on vdda (the sign-off run of commit b63fc13, as recorded in this note at that commit) and on the tail (the run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Well
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - a0_db
+     - vdda
      - 49.67
      - 49.55
      - 49.72
      - 49.68
      - 49.51
+   * - a0_db
+     - tail
+     - 49.72
+     - 49.59
+     - 49.66
+     - 49.64
+     - 49.61
    * - ugf_khz
-     - at least 100
+     - vdda
      - 195.0
      - 219.1
      - 177.9
      - 179.7
      - 220.5
+   * - ugf_khz
+     - tail
+     - 195.7
+     - 219.8
+     - 177.0
+     - 179.5
+     - 221.8
    * - phase_margin_deg
-     - at least 60
+     - vdda
      - 88.2
      - 88.3
      - 88.1
      - 88.1
      - 88.3
-   * - idd_ua
-     - at most 10
-     - 2.98
-     - 2.94
-     - 2.97
-     - 3.00
-     - 2.97
+   * - phase_margin_deg
+     - tail
+     - 88.2
+     - 88.3
+     - 88.2
+     - 88.2
+     - 88.3
    * - icm_max_v
-     - at least 1.3
+     - vdda
      - 1.90
      - 1.50
      - 1.71
      - 2.32
      - 2.04
-   * - gain_ratio_low
-     - at least 0.708
-     - 0.802
-     - 0.837
-     - 0.774
-     - 0.772
-     - 0.835
-   * - gain_ratio_high
-     - at least 0.708
-     - 1.005
-     - 1.007
-     - 0.968
-     - 0.992
-     - 1.014
-
-A0 moves by only 0.2 dB over the corners. The largest value of 1/A - 1/A0(tt) is 6.1e-5 (sf_cold), far inside the 0.00269 that the prewarp's corner check will apply. The same run gives an input offset of -1.24 mV mean with 4.86 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
+   * - icm_max_v
+     - tail
+     - 1.95
+     - 1.55
+     - 1.77
+     - 2.37
+     - 2.08
 
 ``wimprew gain`` reads the A0 table above from the bench's run logs of that run (build/signoff/ota/spec/ota/CORNER/run.log).
 
@@ -172,21 +244,23 @@ Cross-check
      - Hand
      - Error
    * - A0, gm/(gds_p + gds_n) (dB)
-     - 49.671
-     - 49.674
-     - -0.03 %
+     - 49.722
+     - 49.725
+     - -0.04 %
    * - unity-gain frequency, gm/(2 pi CL) (kHz)
-     - 195.58
-     - 196.14
-     - -0.29 %
+     - 196.19
+     - 196.83
+     - -0.32 %
 
 Layout
 ------
 
-layout/ota_devices.tcl writes each unit transistor with Magic's device generator, and layout/ota.py places and wires them with klayout.db. The cell measures 64.5 x 43.6 um (2,814 um\ :sup:`2`).
+layout/ota_devices.tcl writes each unit transistor with Magic's device generator, and layout/ota.py places and wires them with klayout.db. The cell measures 64.5 x 48.7 um (3,144 um\ :sup:`2`, 2,814 um\ :sup:`2` before the pair had its own well), and the extraction of the sign-off run gives 264.7 fF of wiring capacitance.
 
 - Three rows, each with a dummy at both ends: the NMOS mirror (A B B A), the input pair (A B B A, common centroid) and the tail with the bias diode in the middle (T B T).
 - Dummies have gate, source and drain joined to their ring, so LVS drops them.
-- A p+ ring on vss surrounds the cell, and one n-well with an n+ ring on vdda holds every PMOS device. Two extra tap bars without metal sit in the routing channels, because Magic's latch-up rule (diffusion within 15 um of a tap) failed once the PMOS units passed about 15 um in width.
+- A p+ ring on vss surrounds the cell. The input pair sits in its own n-well with an n+ ring on the tail node, and the tail and bias devices in a second n-well with an n+ ring on vdda. The wells are 2.0 um apart, the spacing that both rule decks ask for between high-voltage wells on different nets.
+- A tap bar without metal crosses the NMOS routing channel, because Magic's latch-up rule (diffusion within 15 um of a tap) failed once the units passed about 15 um in width. Each PMOS row sits close enough to its own ring to need none.
+- The tail net runs on a met3 trunk from the pair's channel to the tail devices' channel, and the pair's ring reaches it through via1 on both ring sides.
 - mirror and vout run to the NMOS row on two met3 trunks beside the centre line, over the two centre input devices.
 - Ports are labelled on met2 (vinp, vinn, vout, ibias) and on the ring met1 (vdda, vss) in the top cell ``ota``.

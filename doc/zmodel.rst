@@ -120,7 +120,7 @@ C7 stays charged on s and x in both phases, so it does not act as a switched inp
 - The alpha-beta form (``biquad_transfer``) builds H(z) from the two integrators' alpha and beta, with C7 counted in the Ki-89 sum as in (18). It reproduces every notch frequency and 50 Hz figure of the FGI row of Table 1 and of Table 2 to the printed digits (``make prewarp PAPER=<the paper's copied text>`` prints them side by side). The copied Nagaraj-86 alpha would put the unprewarped notch at 49.972 Hz, far from Table 1.
 - The circuit form (``biquad_network`` with ``Response``) is the exact charge model of the rebuilt arrangement. It matches ngspice, and the project uses it for every prediction.
 
-The two forms differ by -0.019 % in the notch at A = 100 after the prewarp of (17) and (18), and by -0.006 % at our A0 of 304.5. This residue is inside the 0.15 % finite-gain line of the budget.
+The two forms differ by -0.019 % in the notch at A = 100 after the prewarp of (17) and (18), and by -0.006 % at an A0 of 304.5. This residue is inside the 0.15 % finite-gain line of the budget.
 
 The biquad at VCVS gain 100
 ---------------------------
@@ -153,14 +153,14 @@ The decks (bench/vcvs) use XSPICE switches of 100 Ohm and 1 TOhm, a sample-and-h
 Prewarp at the OTA's gain
 -------------------------
 
-The design prewarps at A0(tt) = 304.5 (49.671 dB, design/ota_gain.json, from the extracted ota bench), giving C1p = 26.181942 and C2p = Ch2 = 26.097519 from (3) and (11). The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower. The corner check over the five locked corners finds sf_cold worst, with 1/A - 1/A0(tt) = 6.1e-5 (a notch shift of -0.0034 %) against the limit of 0.00269. The circuit form of the prewarped design puts the notch at 49.9968 Hz (-0.006 %) with 77.6 dB at 50 Hz, the poles at 50.085 Hz with Q = 0.998, and -0.014 dB at 500 Hz (``make prewarp``).
+The design prewarps at A0(tt) = 306.3 (49.722 dB, design/ota_gain.json, from the extracted ota bench with the input pair's n-well on the tail node), giving C1p = 26.182498 and C2p = Ch2 = 26.098565 from (3) and (11). The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower. The corner check over the five locked corners finds ss_cold worst, with 1/A - 1/A0(tt) = 4.9e-5 (a notch shift of -0.0027 %) against the limit of 0.00269. The circuit form of the prewarped design puts the notch at 49.9969 Hz (-0.006 %) with 77.6 dB at 50 Hz, the poles at 50.085 Hz with Q = 0.998, and -0.014 dB at 500 Hz (``make prewarp``).
 
 The gain errors (6), (8), (13) and (15) give a reduction of exactly A0/dA0 = 12.5 at A = A0 -+ 8 %. The integrators' alpha and beta give 12.3 to 12.6 for the same case. The phase errors divide by tan(wT/2) in every form, as (9), (14) and (16) do and as the phase of 1/(1 - beta z^-1) needs. (7) as copied multiplies by it.
 
 Fault predictions
 -----------------
 
-Each case is the prewarped design at A0 = 304.5 in the circuit form (``make vcvs``):
+Each case is the prewarped design at A0 = 306.3 in the circuit form (``make vcvs``):
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ Each case is the prewarped design at A0 = 304.5 in the circuit form (``make vcvs
      - At 500 Hz
      - Expected to fail
    * - Design
-     - 49.9968 Hz (-0.006 %)
+     - 49.9969 Hz (-0.006 %)
      - 77.6 dB
      - 50.085 Hz, 0.998
      - -0.014 dB
@@ -180,19 +180,19 @@ Each case is the prewarped design at A0 = 304.5 in the circuit form (``make vcvs
    * - Ki-89 output read at the end of phase 2 by C4 and C5
      - 50.467 Hz (+0.93 %)
      - 31.1 dB
-     - 50.867 Hz, 1.021
+     - 50.868 Hz, 1.021
      - +0.151 dB
      - spec:attenuation_50hz (40 dB). The notch stays inside 49.5 to 50.5 Hz.
    * - One unit off C1, through the plan
      - 50.980 Hz (+1.96 %)
      - 28.1 dB
-     - 51.070 Hz, 1.018
+     - 51.069 Hz, 1.018
      - -0.014 dB
      - spec:notch_frequency and spec:attenuation_50hz
    * - One unit off C2, through the plan
      - 49.9967 Hz (-0.007 %)
-     - 77.2 dB
-     - 51.055 Hz, 0.979
+     - 77.3 dB
+     - 51.054 Hz, 0.979
      - +0.319 dB
      - no binding row, so the fault is planted in the layout only (lvs)
 

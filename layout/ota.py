@@ -33,6 +33,7 @@ IMPLANT_OVER_TAP = 130
 HVNTM_OVER_TAP = 185
 NWELL_OVER_TAP = 400
 NWELL_TO_PTAP = 1000
+NWELL_SPACING = 2000        # hv wells on different nets
 ROW_TO_RING = 1000          # from a row's outermost layer to the inner edge of a ring tap
 DEVICE_GAP = 1000           # between device bodies inside a row
 VIA1_SIZE = 150
@@ -336,8 +337,8 @@ def main(design_path, device_folder, output):
         return [ends[0]] + slots + [ends[1]]
 
     count = lambda group: groups[group]["units"]
-    vdda, vss = groups["tail"]["s"], groups["diode"]["s"]
-    pair = row(centroid("inp", "inn", count("inp"), count("inn")), vdda)
+    vdda, vss, body = groups["tail"]["s"], groups["diode"]["s"], groups["inp"]["b"]
+    pair = row(centroid("inp", "inn", count("inp"), count("inn")), body)
     source = row(centroid("tail", "bias", count("tail"), count("bias")), vdda)
     mirror = row(centroid("diode", "load", count("diode"), count("load")), vss)
 
@@ -350,36 +351,39 @@ def main(design_path, device_folder, output):
     mirror_row.place(mirror_gates.far - mirror_row.gate_extent())
     mirror_channel = Channel([vss, mirror_net, output_net], mirror_row.contact_extent(), +1)
 
-    nwell_bottom = mirror_channel.far
-    nring_bottom = nwell_bottom + NWELL_OVER_TAP
-    pair_gates = Channel([groups["inp"]["g"], groups["inn"]["g"]], nring_bottom + RING_WIDTH, +1)
+    pair_bottom = mirror_channel.far + NWELL_OVER_TAP
+    pair_gates = Channel([groups["inp"]["g"], groups["inn"]["g"]], pair_bottom + RING_WIDTH, +1)
     pair_row = Row(pair, flipped=True)
     pair_row.place(0)
     pair_row.place(pair_gates.far - pair_row.gate_extent())
-    shared = Channel([mirror_net, output_net, tail_net, vdda], pair_row.contact_extent(), +1)
+    pair_channel = Channel(dict.fromkeys([mirror_net, output_net, tail_net, body]), pair_row.contact_extent(), +1)
+    pair_top = pair_channel.far + RING_WIDTH
+
+    source_bottom = pair_top + 2 * NWELL_OVER_TAP + NWELL_SPACING
+    source_channel = Channel([tail_net, vdda], source_bottom + RING_WIDTH, +1)
     source_row = Row(source, flipped=False)
     source_row.place(0)
-    source_row.place(shared.far - source_row.contact_extent())
+    source_row.place(source_channel.far - source_row.contact_extent())
     source_gates = Channel([groups["tail"]["g"]], source_row.gate_extent(), +1)
-    nring_top = source_gates.far + RING_WIDTH
-    nwell_top = nring_top + NWELL_OVER_TAP
-    pring_top = nwell_top + NWELL_TO_PTAP + RING_WIDTH
+    source_top = source_gates.far + RING_WIDTH
+    pring_top = source_top + NWELL_OVER_TAP + NWELL_TO_PTAP + RING_WIDTH
 
     # RING WIDTHS
-    pmos_half = max(max(-row.outline().left, row.outline().right) for row in (pair_row, source_row))
-    nring_inner = pmos_half + ROW_TO_RING
-    nring_outer = nring_inner + RING_WIDTH
-    nwell_half = nring_outer + NWELL_OVER_TAP
-    nmos_half = max(-mirror_row.outline().left, mirror_row.outline().right)
-    pring_inner = snap(max(nwell_half + NWELL_TO_PTAP, nmos_half + ROW_TO_RING))
+    half = lambda each: max(-each.outline().left, each.outline().right)
+    pair_inner = half(pair_row) + ROW_TO_RING
+    source_inner = half(source_row) + ROW_TO_RING
+    nwell_half = max(pair_inner, source_inner) + RING_WIDTH + NWELL_OVER_TAP
+    pring_inner = snap(max(nwell_half + NWELL_TO_PTAP, half(mirror_row) + ROW_TO_RING))
     pring_outer = pring_inner + RING_WIDTH
 
     ring(canvas, -pring_outer, 0, pring_outer, pring_top, PSDM)
-    ring(canvas, -nring_outer, nring_bottom, nring_outer, nring_top, NSDM)
-    # Bars under the two wide channels keep every diffusion within the latch-up distance of a tap.
+    for inner, bottom, top_edge in ((pair_inner, pair_bottom, pair_top), (source_inner, source_bottom, source_top)):
+        outer = inner + RING_WIDTH
+        ring(canvas, -outer, bottom, outer, top_edge, NSDM)
+        canvas.box(NWELL, -outer - NWELL_OVER_TAP, bottom - NWELL_OVER_TAP, outer + NWELL_OVER_TAP,
+                   top_edge + NWELL_OVER_TAP)
+    # A bar under the wide mirror channel keeps every n diffusion within the latch-up distance of a tap.
     bar(canvas, snap((mirror_row.contact_extent() + mirror_channel.far) / 2), pring_inner, PSDM)
-    bar(canvas, snap((pair_row.contact_extent() + shared.far) / 2), nring_inner, NSDM)
-    canvas.box(NWELL, -nwell_half, nwell_bottom, nwell_half, nwell_top)
     canvas.box(HVI, -pring_outer - HVI_OVER_CELL, -HVI_OVER_CELL, pring_outer + HVI_OVER_CELL, pring_top + HVI_OVER_CELL)
 
     # DEVICES AND IMPLANTS
@@ -395,32 +399,36 @@ def main(design_path, device_folder, output):
 
     # WIRING
     wire_row(canvas, mirror_row, mirror_channel, mirror_gates)
-    wire_row(canvas, pair_row, shared, pair_gates)
-    wire_row(canvas, source_row, shared, source_gates)
+    wire_row(canvas, pair_row, pair_channel, pair_gates)
+    wire_row(canvas, source_row, source_channel, source_gates)
     tie_dummies(canvas, mirror_row, pring_inner)
-    tie_dummies(canvas, pair_row, nring_inner)
-    tie_dummies(canvas, source_row, nring_inner)
+    tie_dummies(canvas, pair_row, pair_inner)
+    tie_dummies(canvas, source_row, source_inner)
 
     # Rails reach their ring sides through via1 on the ring met1.
-    for channel, net, side in ((mirror_channel, vss, pring_inner), (shared, vdda, nring_inner)):
+    for channel, net, side in ((mirror_channel, vss, pring_inner), (pair_channel, body, pair_inner),
+                               (source_channel, vdda, source_inner)):
         for x in (-side - RING_WIDTH // 2, side + RING_WIDTH // 2):
             canvas.via1(x, channel.y[net])
             channel.reach[net].append(x)
 
-    for net, x in ((mirror_net, -TRUNK_OFFSET), (output_net, TRUNK_OFFSET)):
-        low, high = mirror_channel.y[net], shared.y[net]
+    # TRUNKS
+    for net, x, lower, upper in ((mirror_net, -TRUNK_OFFSET, mirror_channel, pair_channel),
+                                 (output_net, TRUNK_OFFSET, mirror_channel, pair_channel),
+                                 (tail_net, 0, pair_channel, source_channel)):
+        low, high = lower.y[net], upper.y[net]
         canvas.via2(x, low)
         canvas.via2(x, high)
         canvas.box(MET3, x - TRACK // 2, low - TRACK // 2, x + TRACK // 2, high + TRACK // 2)
-        mirror_channel.reach[net].append(x)
-        shared.reach[net].append(x)
+        lower.reach[net].append(x)
+        upper.reach[net].append(x)
 
-    for channel in (mirror_gates, mirror_channel, pair_gates, shared, source_gates):
+    for channel in (mirror_gates, mirror_channel, pair_gates, pair_channel, source_channel, source_gates):
         channel.draw(canvas)
 
     # PORT LABELS
-    places = {vss: (MET1, 0, RING_WIDTH // 2), vdda: (MET1, 0, nring_top - RING_WIDTH // 2)}
-    for channel in (shared, pair_gates, source_gates, mirror_channel):
+    places = {vss: (MET1, 0, RING_WIDTH // 2), vdda: (MET1, 0, source_top - RING_WIDTH // 2)}
+    for channel in (pair_channel, pair_gates, source_gates, mirror_channel):
         for net in channel.nets:
             if net not in places and channel.reach[net]:
                 places[net] = (MET2, min(channel.reach[net]), channel.y[net])

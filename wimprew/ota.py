@@ -40,7 +40,6 @@ def read_spec(path):
         "a0_margin_db": choices.number("a0_margin_db", low=0.0),
         "swing_margin_db": choices.number("swing_margin_db", low=0.0),
         "input_vsd": operating.number("input_vsd", above=0.0),
-        "input_vsb": operating.number("input_vsb", low=0.0),
         "load_vds": operating.number("load_vds", above=0.0),
     }
     for role in ("input", "load"):
@@ -86,7 +85,8 @@ def size(spec, tables):
     # CHANNEL LENGTHS FROM GAIN AND SWING
     lengths = spec["lengths_um"]
     swing = spec["swing_v"]
-    inputs = tables.get(spec["input"], lengths, spec["input_vsd"], spec["input_vsb"])
+    # The pair sits in its own n-well on the tail node, so it has no body bias.
+    inputs = tables.get(spec["input"], lengths, spec["input_vsd"])
     loads = tables.get(spec["load"], lengths, spec["load_vds"])
     loads_low = tables.get(spec["load"], lengths, spec["vcm"] - swing)
     needed_db = spec["a0_db"] + spec["a0_margin_db"]
@@ -99,7 +99,7 @@ def size(spec, tables):
         if vsd_high <= 0.05:
             rejected.append(f"L_input {length_input:g}: Vsg leaves no room for the swing")
             continue
-        inputs_high = tables.get(spec["input"], lengths, vsd_high, spec["input_vsb"])
+        inputs_high = tables.get(spec["input"], lengths, vsd_high)
         gds_input_high = inputs_high[length_input].at(spec["gm_id_input"])["gds_id"]
         for length_load in lengths:
             gds_load = loads[length_load].at(spec["gm_id_load"])["gds_id"]
@@ -145,14 +145,9 @@ def size(spec, tables):
     if margin < spec["phase_margin_deg"]:
         raise InputError(f"targets.phase_margin_deg: estimated {margin:.3g} deg is below"
                          f" {spec['phase_margin_deg']:g} deg")
-    # Two passes, because the body bias of the pair follows its own Vsg.
     density = i_side / (units * width_input)
-    vsb_cold = spec["input_vsb"]
-    for _ in range(2):
-        cold = tables.get(spec["input"], [best["length_input"]], spec["input_vsd"], vsb_cold,
-                          process="ss", temp=-40)
-        vsg_cold = cold[best["length_input"]].at_density(density)["vgs"]
-        vsb_cold = max(spec["vdd_min"] - spec["vcm"] - vsg_cold, 0.0)
+    cold = tables.get(spec["input"], [best["length_input"]], spec["input_vsd"], process="ss", temp=-40)
+    vsg_cold = cold[best["length_input"]].at_density(density)["vgs"]
     icm_max = spec["vdd_min"] - 2 / spec["gm_id_tail"] - vsg_cold
     if icm_max < spec["vcm"] + spec["headroom_v"]:
         raise InputError(f"targets.headroom_v: input range ends at {icm_max:.3f} V at ss, -40 C,"
@@ -171,8 +166,8 @@ def size(spec, tables):
         "groups": {
             "bias": group(pmos, width_tail, spec["tail_length_um"], 1, "ibias", "ibias", "vdda", "vdda"),
             "tail": group(pmos, width_tail, spec["tail_length_um"], spec["tail_units"], "tail", "ibias", "vdda", "vdda"),
-            "inp": group(pmos, width_input, best["length_input"], units, "mirror", "vinp", "tail", "vdda"),
-            "inn": group(pmos, width_input, best["length_input"], units, "vout", "vinn", "tail", "vdda"),
+            "inp": group(pmos, width_input, best["length_input"], units, "mirror", "vinp", "tail", "tail"),
+            "inn": group(pmos, width_input, best["length_input"], units, "vout", "vinn", "tail", "tail"),
             "diode": group(nmos, width_load, best["length_load"], units, "mirror", "mirror", "vss", "vss"),
             "load": group(nmos, width_load, best["length_load"], units, "vout", "mirror", "vss", "vss"),
         },
