@@ -4,9 +4,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist layout signoff test crosscheck blocks charge probe tones tones-one-pole clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones tones-one-pole psrr-study psrr-rails psrr-wells clean
 
-all: size netlist layout signoff
+all: size netlist benches layout signoff
 
 # SIZING
 # The committed views are rebuilt under build/ and compared by signoff's rebuilt check.
@@ -38,6 +38,13 @@ netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 
 netlist/notch_filter.spice: xschem/*.sch
 
+# BENCH INPUTS
+# The z-model's steady state for the 1 kHz tone of the psrr bench, from the committed plan
+benches: build/bench/state_1000hz.sp
+
+build/bench/state_%hz.sp: design/plan.json design/filter.toml design/ota_gain.json
+	$(PYTHON) -m wimprew.cli state --frequency $* --out $@
+
 # LAYOUT
 layout: build/layout/ota.gds
 
@@ -47,14 +54,16 @@ build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/ota.py
 	$(KLAYOUT_PYTHON) layout/ota.py design/ota.json build/layout/devices build/layout/ota.gds
 
 # SIGN-OFF
-signoff: netlist layout
+signoff: netlist benches layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q
 
-crosscheck: netlist
+crosscheck: netlist benches
 	$(PYTHON) -m wimprew.crosscheck
+	signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at periods=100
+	$(PYTHON) -m wimprew.psrr --study $(PSRR_SIM)/tt_periods_100.0
 
 # SCHEMATIC-LEVEL STUDIES, outside CI; each writes build/<study>/report.json
 blocks charge probe tones: netlist
@@ -63,6 +72,33 @@ blocks charge probe tones: netlist
 # the tones with one-pole op-amps in place of the OTAs
 tones-one-pole: netlist
 	$(PYTHON) -m wimprew.cli tones --one-pole --runs build/tones_one_pole
+
+# PSRR STUDIES, outside CI
+# psrr-study: a 100-period record at every corner, fitted over its first N periods, and a DFT of it.
+# psrr-rails: the ripple on one rail at a time at tt. psrr-wells: the bench with the input pair's
+# well on vdda, in a copy of the source files with the study patch applied, at every corner and
+# with one rail rippled at a time at tt.
+PSRR_SIM := build/signoff/notch_filter.sim.psrr/spec/psrr
+
+psrr-study: netlist benches
+	signoff sim signoff/notch_filter.toml psrr --schematic --at periods=100
+	$(PYTHON) -m wimprew.psrr --study $(PSRR_SIM)/*_periods_100.0
+
+psrr-rails: netlist benches
+	signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at vddd_share=0
+	signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at vdda_share=0
+
+psrr-wells:
+	rm -rf build/well_on_vdda && mkdir -p build/well_on_vdda
+	git ls-files --cached --others --exclude-standard | rsync -a --files-from=- ./ build/well_on_vdda/
+	cd build/well_on_vdda && patch -p1 -s < ../../bench/notch_filter/well_on_vdda.patch \
+		&& $(MAKE) -s renew netlist benches
+	@# signoff sim exits 1 on the expected miss, so each run is judged by its printed figures
+	cd build/well_on_vdda && signoff sim signoff/notch_filter.toml psrr --schematic > psrr.txt; \
+		cat psrr.txt; test $$(grep -c '^psrr ' psrr.txt) -eq 5
+	cd build/well_on_vdda && for share in vddd_share vdda_share; do \
+		signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at $$share=0 > psrr_$$share.txt; \
+		cat psrr_$$share.txt; grep -q '^psrr tt' psrr_$$share.txt || exit 1; done
 
 clean:
 	rm -rf build netlist

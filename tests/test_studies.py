@@ -1,10 +1,11 @@
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from wimprew import InputError, blocks, charge, transient
+from wimprew import InputError, blocks, capplan, charge, transient
 
 ROOT = Path(__file__).parents[1]
 PLAN = ROOT / "tests" / "cases" / "notch" / "plan.json"
@@ -130,3 +131,15 @@ def test_one_pole_copy_needs_an_ota(tmp_path):
     netlist.write_text(".subckt bias vdda vss iout1 iout2\n.ends\n")
     with pytest.raises(InputError, match="subckt ota"):
         transient.with_one_pole_opamps(netlist, 300.0, tmp_path / "copy")
+
+
+def test_state_cards_scale_the_steady_state_by_the_deck_amplitude():
+    values = capplan.realised_values(capplan.read_plan(ROOT / "design" / "plan.json"))
+    gain, fs_hz, amplitude = 306.26, 8333.3333, 0.1
+    text = transient.state_text(values, gain, fs_hz, 1000.0)
+    cards = re.findall(r"^\.ic v\((\S+)\)=\{1\.2\+amplitude\*\((\S+)\)\}$", text, re.M)
+    expected = transient.steady_state(values, gain, fs_hz, 1000.0, amplitude=amplitude)
+    assert {node for node, _ in cards} == set(expected)
+    for node, per_volt in cards:
+        assert 1.2 + amplitude * float(per_volt) == pytest.approx(expected[node], abs=1e-9)
+    assert any(abs(float(per_volt)) > 1e-3 for _, per_volt in cards)

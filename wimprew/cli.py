@@ -161,6 +161,16 @@ def command_tones(arguments):
     transient.first_proof(plan, design, netlist, arguments.runs, arguments.periods)
 
 
+def command_state(arguments):
+    design = prewarp.read_design(arguments.design)
+    values = capplan.realised_values(capplan.read_plan(arguments.plan))
+    text = transient.state_text(values, design["gain"]["a0"], design["fs_hz"], arguments.frequency)
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"{path}: steady state at {arguments.frequency:g} Hz, A0 {design['gain']['a0']:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wimprew")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -194,6 +204,13 @@ def main(argv=None):
     warp.add_argument("--out", default="build/design/prewarp.json")
     warp.add_argument("--paper", help="the FGI paper's copied text, to print its tables beside ours")
     warp.set_defaults(run=command_prewarp)
+
+    state = commands.add_parser("state", help="write the .ic cards of the z-model's steady state for a bench tone")
+    state.add_argument("--design", default="design/filter.toml")
+    state.add_argument("--plan", default="design/plan.json")
+    state.add_argument("--frequency", type=float, required=True, help="tone on vin, Hz")
+    state.add_argument("--out", required=True)
+    state.set_defaults(run=command_state)
 
     bench = commands.add_parser("vcvs", help="run the VCVS benches of the integrators and the biquad")
     bench.add_argument("--design", default="design/filter.toml")

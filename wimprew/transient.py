@@ -80,6 +80,16 @@ def steady_state(values, gain, fs_hz, frequency_hz, amplitude=AMPLITUDE):
     return initial
 
 
+def state_text(values, gain, fs_hz, frequency_hz):
+    """.ic cards of the z-model's steady state for vin = amplitude sin(2 pi f t), scaled by the deck's
+    own {amplitude} parameter, for a deck whose filter instance is xdut."""
+    initial = steady_state(values, gain, fs_hz, frequency_hz, amplitude=1.0)
+    lines = [f"* z-model steady state for a {frequency_hz:g} Hz sine on vin, per volt of {{amplitude}}",
+             f"* written by wimprew state from the capacitor plan at A0 = {gain:.2f}; do not edit"]
+    lines += [f".ic v({node})={{{VCM!r}+amplitude*({value - VCM:.9g})}}" for node, value in initial.items()]
+    return "\n".join(lines) + "\n"
+
+
 def tone_samples(values, gain, fs_hz, frequency_hz, periods, folder, netlist, amplitude=AMPLITUDE, corner="tt",
                  reltol=1e-4):
     """vout at the end of each phase 1 under a direct tone; amplitude 0 gives the filter's own drift."""

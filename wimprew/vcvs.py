@@ -202,6 +202,11 @@ def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=
 
 def fit_tone(samples, cycles_per_sample, poles):
     """Complex amplitude of the tone in y[n], beside the free response of the poles and an offset."""
+    return tone_fit(samples, cycles_per_sample, poles)[0]
+
+
+def tone_fit(samples, cycles_per_sample, poles):
+    """As fit_tone, with the rms residual of the fit."""
     samples = numpy.asarray(samples, dtype=float)
     n = numpy.arange(len(samples))
     angle = 2 * math.pi * cycles_per_sample * n
@@ -211,7 +216,8 @@ def fit_tone(samples, cycles_per_sample, poles):
             columns += [(pole ** n).real, -(pole ** n).imag]
     rows = numpy.column_stack(columns)
     solution, *_ = numpy.linalg.lstsq(rows, samples, rcond=None)
-    return complex(solution[0], solution[1])
+    residual = float(numpy.sqrt(numpy.mean((rows @ solution - samples) ** 2)))
+    return complex(solution[0], solution[1]), residual
 
 
 # THE STUDY BEHIND THE Z-MODEL NOTE
