@@ -1,7 +1,7 @@
 Schematic-level runs of the notch filter
 ========================================
 
-These runs take the filter's netlist as xschem writes it from the generated schematics (netlist/notch_filter.spice). They are studies that set the design and the bench budgets. None of them is a sign-off row yet, and each is repeated by ``make <study>`` into build/<study>/report.json. All figures below come from the runs of ``make blocks``, ``make charge``, ``make tones``, ``make tones-one-pole`` and ``make probe`` on the filter netlist of commit ad92786, which the later commits leave unchanged, with one ngspice thread per run.
+These runs take the filter's netlist as xschem writes it from the generated schematics (netlist/notch_filter.spice). Most of them are studies that set the design and the bench budgets, each repeated by ``make <study>`` into build/<study>/report.json. The PSRR bench at the end is the first bench of the filter's sign-off. All figures below come from the runs of ``make blocks``, ``make charge``, ``make tones``, ``make tones-one-pole`` and ``make probe`` on the filter netlist of commit ad92786, with one ngspice thread per run. Later commits put the OTA's input pair in its own n-well and renewed the capacitor plan for the new A0. Those studies were not run again on that netlist.
 
 Bias and clock generator
 ------------------------
@@ -217,3 +217,132 @@ Start-up (design review D11)
 ----------------------------
 
 The bias starts alone at every corner with both ramps (above). A start of the whole filter from 0 V (uic) with vdda ramped in 1 us and then vddd did not complete in this release. Once vddd ramps, ngspice advances in steps of about 0.5 ns at roughly 0.1 CPU s each, and 2.8 us were simulated in 300 CPU s, while a normal period costs about 2 CPU s. Before vddd is up the switches are off and the OTA input node x1 follows vdda to about 3.2 V through the input pair's gate capacitance. Bounding clk and clr by vddd and adding 1e12 ohm shunts did not change the step size. The whole-filter start-up stays on the pending list (``miss:filter_startup``), and the startup bench of the next issue must find a way through it.
+
+Supply rejection at 1 kHz
+-------------------------
+
+bench/notch_filter/psrr.sp is the bench of the psrr_1khz row, run by ``signoff run signoff/notch_filter.toml`` at all five corners. It starts from the z-model's steady state for a 1 kHz tone (.ic on both integrators, written by ``make benches`` into build/bench/state_1000hz.sp). vin carries a 100 mV, 1 kHz tone and both rails carry a 100 mV, 1 kHz sine in series with their DC sources. The deck runs twice, the second time with the ripple negated, and samples vout at the end of phase 1 through an ideal buffer and a 1 nF hold. The post script (``python3 -m wimprew.psrr``) drops the first period, takes half the sum of the two records as the signal's share and half their difference as the supply's, and fits each 1 kHz amplitude beside an offset and the free response of the z-model's poles. The difference cancels the offset charge that the switches inject every period. psrr_1khz_db is input-referred, the signal gain over the supply gain.
+
+The script prints the residual of both fits but judges neither. It exits non-zero only on a missing, garbled or short record, and a dead filter still prints its small gains as figures, because a voided run would catch no fault (design review, D10).
+
+The table gives the figure with the input pair's well on vdda and on the tail node, from 12-period records unless stated. The tail column is the sign-off run on this netlist, the vdda column is ``make psrr-wells`` (the same tree with bench/notch_filter/well_on_vdda.patch applied to the sizing code, so the capacitor plan is the same), and the last column is ``make psrr-study``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Well on vdda (dB)
+     - Well on tail (dB)
+     - Well on tail, 100 periods (dB)
+     - Signal gain
+   * - tt
+     - 30.79
+     - 56.27
+     - 56.38
+     - 1.0015
+   * - ss_cold
+     - 30.83
+     - 52.41
+     - 52.63
+     - 1.0020
+   * - ff_hot
+     - 29.02
+     - 49.86
+     - 50.00
+     - 1.0006
+   * - fs_hot
+     - 32.53
+     - 54.84
+     - 54.87
+     - 1.0019
+   * - sf_cold
+     - 29.68
+     - 52.97
+     - 52.98
+     - 1.0008
+
+Every corner meets the specification's 40 dB with the well on the tail, by 9.9 dB at ff_hot. The well on vdda reproduces the design review's probe within 0.5 dB (finding M4 of the revised plan's review). With the well on the tail the figures are 2.7 to 6.6 dB below that probe's 59.0, 56.5 and 57.9 dB at tt, ff_hot and sf_cold. The split by rail at tt (``make psrr-rails``, and the same two runs in the copy of ``make psrr-wells``) shows where the rest of the supply gain now comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - Well on vdda (dB)
+     - Well on tail (dB)
+   * - both rails
+     - 30.79
+     - 56.27
+   * - vdda only
+     - 31.17
+     - 65.94
+   * - vddd only
+     - 57.96
+     - 59.69
+
+With the well on the tail, vddd now carries two thirds of the supply gain (1.04e-3 of 1.54e-3), so the switches' charge is the leading path. The two rails' supply gains add to within 0.3 % of the gain with both rippled, so the paths add in phase. Our vddd-only figure with the well on vdda is 58.0 dB, where the probe gave 63 to 66 dB. The cause of that difference is not found.
+
+Record length
+~~~~~~~~~~~~~
+
+``make psrr-study`` runs the bench for 100 periods at every corner and fits the first N periods of each record for N from 9 to 100. The fit over the first 12 periods gives exactly the figures of the 12-period sign-off runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 9 periods (dB)
+     - 12 periods (dB)
+     - 100 periods (dB)
+     - Shortest within 0.5 dB
+   * - tt
+     - 56.88
+     - 56.27
+     - 56.38
+     - 9
+   * - ss_cold
+     - 55.46
+     - 52.41
+     - 52.63
+     - 12
+   * - ff_hot
+     - 52.26
+     - 49.86
+     - 50.00
+     - 12
+   * - fs_hot
+     - 55.00
+     - 54.84
+     - 54.87
+     - 9
+   * - sf_cold
+     - 53.08
+     - 52.97
+     - 52.98
+     - 9
+
+The shortest record that holds the figure within 0.5 dB of the 100-period record at every corner is 12 periods, and the sign-off uses it. At 12 periods the figure reads 0.01 to 0.22 dB low. At the two 3.0 V corners, ss_cold and ff_hot, the supply fit leaves 19 to 21 uV rms against 0.7 to 6.0 uV elsewhere, and 9 periods read 2.3 to 2.8 dB high. The residual grows with the tone, so we take it for a product of the tone and the ripple, which survives the difference of the two runs as a DC and a 2 kHz term. With a 10 mV tone at ff_hot (``signoff sim signoff/notch_filter.toml psrr --corner ff_hot --schematic --at amplitude=0.01``) it falls to 2.0 uV, and the 12-period figure becomes 49.98 dB.
+
+The second method, a plain DFT of the 100-period records, is in doc/crosscheck.rst.
+
+Bench budget
+------------
+
+CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``time`` on ``signoff sim signoff/notch_filter.toml BENCH --schematic`` alone on the two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Runs and periods
+     - CPU s a corner
+     - CPU s in all
+     - Wall (s)
+   * - psrr
+     - 5
+     - 2 x 12
+     - 30
+     - 150
+     - 92
+
+The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).

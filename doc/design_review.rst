@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one entry here for each finding of the review of the plan, with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan and the filter's schematic are built. Where the last column names a part that is not built yet, that part will carry the finding.
+We keep one entry here for each finding of the review of the plan, with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan, the filter's schematic and its PSRR bench are built. Where the last column names a part that is not built yet, that part will carry the finding.
 
 Findings of the review
 ----------------------
@@ -64,7 +64,7 @@ Findings of the review
      - With the bias node at vdda, the 10/2 um tails carry 10 to 40 fA at every corner. The tone still reaches vout through C7 and C2 (-6 to -20 dB) and the ripple through junction and overlap capacitance (-40 to -50 dB), so psrr_1khz lands near 25 to 45 dB and may pass. A post script that exits voids the run, and a void run catches nothing.
      - medium
      - The PSRR post script prints small gains as figures and never exits on a dead filter. The fault's PSRR is estimated by hand first, and if the row still passes the fault is listed as a miss with the estimate.
-     - A PSRR post-script test on a dead-filter record (benches issue). [[fault]] ota_bias_to_vdda or its miss row (bias and PSRR bench).
+     - ``test_a_dead_filter_still_gives_figures`` and ``test_a_flat_record_prints_the_floor`` (tests/test_psrr.py): the post script prints both small gains and exits 0. [[fault]] ota_bias_to_vdda or its miss row (bias and PSRR bench).
    * - D11
      - Every bench starts from an operating point that ngspice finds whether or not the start-up branch works. At ss_cold and 3.0 V the PMOS-diode and NMOS-diode loop needs about 2.3 V plus its resistor drop, below about 2 V clr is undefined, and the rails can rise in either order.
      - medium
@@ -74,14 +74,34 @@ Findings of the review
      - A typical A0 of 46 dB with a floor of 42 dB moves the notch by 0.557 x (1/126 - 1/200) = 0.163 %, over the 0.15 % line. A plain 5T probe gave 44.3 dB at tt and 41.2 dB at ff_hot, already 0.147 % from that one corner.
      - medium
      - The dB floor is replaced by 1/A - 1/A0(tt) at most 0.00269 at every corner and crossing, checked from the measured A0 table. If it fails, the OTA gets more gain and no other line is loosened.
-     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check applies 1/A - 1/A0(tt) <= 0.00269 to the measured table (worst sf_cold, 6.1e-5) and is tested just past the limit and with the worst corner in both orders.
+     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check applies 1/A - 1/A0(tt) <= 0.00269 to the measured table (worst ss_cold, 4.9e-5) and is tested just past the limit and with the worst corner in both orders.
    * - D13
      - The plan's text put the poles at 50.5 Hz and the gain above the notch at 1.019, where the rebuilt z-model gives 50.000 Hz, Q = 1.000 and -0.044 dB at 500 Hz. The supply figure was described as the mean of the two rails' currents. A 100 mV ripple on vddd moves each switch's charge by about 0.1 fC, about -46 dB input-referred for one summing-node switch and -34 dB for four in phase, which would fail psrr_1khz.
      - low
      - The text is corrected, and the supply figure is the sum of the mean vdda and vddd currents. The ripple risk stays open, so the PSRR bench runs at schematic level before any layout.
-     - ``test_ideal_values_give_the_notch_at_50_hz`` (notch 50.0000 Hz, poles 50.000 Hz with Q = 1.000, -0.044 dB at 500 Hz). The supply bench and the PSRR bench at schematic level (benches issue).
+     - ``test_ideal_values_give_the_notch_at_50_hz`` (notch 50.0000 Hz, poles 50.000 Hz with Q = 1.000, -0.044 dB at 500 Hz). The PSRR bench at every corner, on the schematic before any layout: vddd alone gives 59.7 dB at tt (doc/benches.rst), so the switches' charge passes the row but is now the leading path. The supply bench (benches issue).
 
 The review also found these sound, so they need no entry: leakage of an off switch at 85 C (about 145 fA, 42 uV on Ch1 over a phase), input-pair headroom at ss_cold, settling (tau 3.4 us), capacitor mismatch (0.100 % of the notch at 3 sigma), kT/C noise (about 115 uV rms), supply current (about 30 uA) and area (46,000 to 61,000 um\ :sup:`2`).
+
+Findings of the revised plan's review
+-------------------------------------
+
+The review of the revised plan added findings M1 to M4 and R1 to R5. Only M4 is carried so far. The others come with the response, startup and budget work and get their rows here when that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by
+   * - M4
+     - On the schematic netlist, a 100 mV, 1 kHz sine on both rails gives psrr_1khz of 29.5 to 32.8 dB over the corners, against the specification's 40 dB. The path is the second OTA's input pair, whose n-well sits on vdda.
+     - high
+     - The input pair sits in its own n-well, tied to the tail node, in both OTAs (schematic from the sizing code, and the OTA layout with a second well).
+     - The psrr bench in the filter's sign-off at every corner (doc/benches.rst): 49.9 dB at ff_hot to 56.3 dB at tt, against 29.0 to 32.5 dB with the well on vdda (``make psrr-wells``). The OTA stays signed off with its new layout (doc/ota.rst).
 
 Cases from a second review
 --------------------------

@@ -1,0 +1,39 @@
+Cross-checks
+============
+
+Each figure that our own scripts compute from a simulation is compared once, at tt, with a second method. ``make crosscheck`` runs them all outside CI. The OTA's A0 and unity-gain frequency against the hand figures of its output branch are in doc/ota.rst.
+
+PSRR at 1 kHz
+-------------
+
+The sign-off figure comes from the 12-period records of bench/notch_filter/psrr.sp, fitted beside an offset and the free response of the z-model's poles. The second method is a plain DFT of a 100-period run of the same deck, with no model at all. It skips the first 25 samples after the settling period and sums over the largest whole number of 25-sample blocks, each of which holds exactly three cycles of 1 kHz, so the offset drops out. The two must agree within 1 dB, which a factor of 2 in either gain (6 dB) cannot meet. ``make crosscheck`` prints the comparison at tt and ``make psrr-study`` at every corner (``python3 -m wimprew.psrr --study``, which exits non-zero when they disagree).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fit, 12 periods (dB)
+     - DFT, 50 samples of 100 periods (dB)
+     - Difference (dB)
+   * - tt
+     - 56.266
+     - 56.503
+     - -0.237
+   * - ss_cold
+     - 52.407
+     - 52.708
+     - -0.300
+   * - ff_hot
+     - 49.860
+     - 50.108
+     - -0.248
+   * - fs_hot
+     - 54.842
+     - 54.975
+     - -0.133
+   * - sf_cold
+     - 52.967
+     - 53.112
+     - -0.144
+
+The figures come from ``make psrr-study`` on the schematic netlist of the commit that brings this note. The DFT reads the signal gain about 1 % high (1.0117 at tt against the fit's 1.0015), which we put down to the free response of the poles near 50 Hz leaking into its 1 kHz bin, while its supply gains agree with the 100-period fit within 0.5 % at every corner. Each difference in the table is the short record's own error (0.01 to 0.22 dB, doc/benches.rst, Record length) plus that 1 % of signal gain. The sense is fixed by the tests, which swap the signal and supply records and see the figure change sign.
