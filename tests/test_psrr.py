@@ -161,19 +161,23 @@ def test_main_fails_without_a_run_folder(capsys, monkeypatch):
 # RECORD LENGTH AND SECOND METHOD
 
 def test_first_periods_of_a_long_run_are_a_short_run(tmp_path):
-    long_plus, long_minus = runs(1.0, 2e-3, periods=40)
+    long_plus, long_minus = runs(1.0, 2e-3, periods=60)
     (tmp_path / "long").mkdir()
     (tmp_path / "short").mkdir()
-    long_run = write_run(tmp_path / "long", long_plus, long_minus, periods=40)
+    long_run = write_run(tmp_path / "long", long_plus, long_minus, periods=60)
     short_run = write_run(tmp_path / "short", long_plus[:12], long_minus[:12], periods=12)
-    assert psrr.measure(long_run, POLES, first=12) == psrr.measure(short_run, POLES)
+    fits, _ = psrr.study(long_run, POLES, counts=(12, 60))
+    assert fits[12] == psrr.measure(short_run, POLES)
+    assert fits[60] == psrr.measure(long_run, POLES)
 
 
-@pytest.mark.parametrize("first", [0, 13])
-def test_first_outside_the_run_fails(tmp_path, first):
+def test_study_lengths_outside_the_run_fail(tmp_path):
     plus, minus = runs(1.0, 1e-3)
-    with pytest.raises(InputError, match="periods asked of a 12-period run"):
-        psrr.measure(write_run(tmp_path, plus, minus), POLES, first=first)
+    folder = write_run(tmp_path, plus, minus)
+    with pytest.raises(InputError, match="shorter than every study length"):
+        psrr.study(folder, POLES, counts=(13, 20))
+    with pytest.raises(InputError, match="the fit needs at least"):
+        psrr.study(folder, POLES, counts=(psrr.LEAST_SAMPLES + psrr.SETTLING - 1, 12))
 
 
 def tones_only(signal_gain, supply_gain, periods=100):

@@ -55,23 +55,32 @@ def sampled(path, settings):
     return vcvs.pick(table, 0, [(n + 0.75) * period for n in range(SETTLING, count)], 1 / period)
 
 
-def figures(plus, minus, settings, poles):
-    """Signal and supply gains at the tone from two records of opposite ripple sign."""
+def halves(plus, minus):
+    """The signal's share (half the sum) and the supply's (half the difference) of two records."""
     plus, minus = numpy.asarray(plus, dtype=float), numpy.asarray(minus, dtype=float)
     if len(plus) != len(minus):
         raise InputError(f"records of {len(plus)} and {len(minus)} samples")
-    cycles = settings["tone_hz"] * settings["period_ns"] * 1e-9
-    signal, signal_residual = vcvs.tone_fit((plus + minus) / 2, cycles, poles)
-    supply, supply_residual = vcvs.tone_fit((plus - minus) / 2, cycles, poles)
+    return (plus + minus) / 2, (plus - minus) / 2
+
+
+def gains(signal, supply, settings):
+    """Input-referred gains of both shares and their ratio in dB, small gains held at FLOOR."""
     signal_gain = max(abs(signal) / settings["amplitude_v"], FLOOR)
     supply_gain = max(abs(supply) / settings["ripple_v"], FLOOR)
-    return {
-        "psrr_1khz_db": 20 * math.log10(signal_gain / supply_gain),
-        "signal_gain": signal_gain,
-        "supply_gain": supply_gain,
-        "signal_residual_uv": signal_residual * 1e6,
-        "supply_residual_uv": supply_residual * 1e6,
-    }
+    return {"psrr_1khz_db": 20 * math.log10(signal_gain / supply_gain), "signal_gain": signal_gain,
+            "supply_gain": supply_gain}
+
+
+def figures(plus, minus, settings, poles):
+    """Signal and supply gains at the tone from two records of opposite ripple sign."""
+    signal_share, supply_share = halves(plus, minus)
+    cycles = settings["tone_hz"] * settings["period_ns"] * 1e-9
+    signal, signal_residual = vcvs.tone_fit(signal_share, cycles, poles)
+    supply, supply_residual = vcvs.tone_fit(supply_share, cycles, poles)
+    found = gains(signal, supply, settings)
+    found["signal_residual_uv"] = signal_residual * 1e6
+    found["supply_residual_uv"] = supply_residual * 1e6
+    return found
 
 
 def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
@@ -81,14 +90,9 @@ def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
     return zmodel.Response(zmodel.biquad_network(values, gain, gain), design["fs_hz"]).poles()
 
 
-def measure(folder, poles, first=None):
-    """The figures of one run folder; with first, of its first periods only, as a shorter run gives."""
+def measure(folder, poles):
     folder = Path(folder)
     settings = read_settings(folder / "settings.txt")
-    if first is not None:
-        if not 0 < first <= settings["periods"]:
-            raise InputError(f"{folder}: {first} periods asked of a {settings['periods']:g}-period run")
-        settings = dict(settings, periods=first)
     plus, minus = (sampled(folder / name, settings) for name in RECORDS)
     return figures(plus, minus, settings, poles)
 
@@ -97,38 +101,40 @@ def measure(folder, poles, first=None):
 
 def dft_figures(plus, minus, settings, skip=DFT_SKIP):
     """psrr_1khz_db by a plain DFT over whole tone cycles after skip samples, without any model."""
-    plus, minus = numpy.asarray(plus, dtype=float), numpy.asarray(minus, dtype=float)
-    if len(plus) != len(minus):
-        raise InputError(f"records of {len(plus)} and {len(minus)} samples")
+    signal_share, supply_share = halves(plus, minus)
     cycles = settings["tone_hz"] * settings["period_ns"] * 1e-9
     whole = Fraction(cycles).limit_denominator(1000)
     if abs(float(whole) - cycles) > 1e-9 * cycles:
         raise InputError(f"the tone makes {cycles:.9g} cycles a period, no whole count in 1000 periods")
     block = whole.denominator
-    count = (len(plus) - skip) // block * block
+    count = (len(signal_share) - skip) // block * block
     if count < block:
-        raise InputError(f"{len(plus)} samples, the DFT needs {skip + block}")
-    n = numpy.arange(count)
-    kernel = numpy.exp(-2j * math.pi * cycles * n)
+        raise InputError(f"{len(signal_share)} samples, the DFT needs {skip + block}")
+    kernel = numpy.exp(-2j * math.pi * cycles * numpy.arange(count))
 
     def amplitude(samples):
-        return 2 * abs(numpy.sum(samples[skip:skip + count] * kernel)) / count
+        return 2 * numpy.sum(samples[skip:skip + count] * kernel) / count
 
-    signal = max(amplitude((plus + minus) / 2) / settings["amplitude_v"], FLOOR)
-    supply = max(amplitude((plus - minus) / 2) / settings["ripple_v"], FLOOR)
-    return {"psrr_1khz_db": 20 * math.log10(signal / supply), "signal_gain": signal, "supply_gain": supply,
-            "samples": count}
+    found = gains(amplitude(signal_share), amplitude(supply_share), settings)
+    found["samples"] = count
+    return found
 
 
 def study(folder, poles, counts=STUDY_PERIODS):
-    """The fit over the first N periods of one long run, for each N, and the DFT of the whole run."""
+    """The fit over the first N periods of one long run, for each N, and the DFT of the whole run.
+    The first N periods of a run are what a run of N periods gives."""
     folder = Path(folder)
     settings = read_settings(folder / "settings.txt")
     counts = [count for count in counts if count <= settings["periods"]]
     if not counts:
         raise InputError(f"{folder}: {settings['periods']:g} periods, shorter than every study length")
-    fits = {count: measure(folder, poles, count) for count in counts}
     plus, minus = (sampled(folder / name, settings) for name in RECORDS)
+    fits = {}
+    for count in counts:
+        if count - SETTLING < LEAST_SAMPLES:
+            raise InputError(f"{folder}: {count} periods, the fit needs at least {LEAST_SAMPLES + SETTLING}")
+        used = count - SETTLING
+        fits[count] = figures(plus[:used], minus[:used], dict(settings, periods=count), poles)
     return fits, dft_figures(plus, minus, settings)
 
 
