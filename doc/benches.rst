@@ -345,4 +345,4 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 150
      - 92
 
-The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. A whole ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` took 120 s (181 CPU s), of which the filter's sign-off took 89 s, against the 45 minutes allowed. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
+The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. A whole ``.ci/run`` on a fresh clone of commit cde7e91 under ``taskset -c 0,1`` took 120 s (181 CPU s), of which the filter's sign-off took 89 s, against the 45 minutes allowed. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
