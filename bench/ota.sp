@@ -54,5 +54,33 @@ let itail = -i(vdda) - 1u
 meas dc itail_ref find itail at=1.0
 let itail_limit = 0.95*itail_ref
 meas dc icm_max_v when itail=$&itail_limit cross=last
+
+* INPUT CAPACITANCES
+* Charge runs at the servo's operating point with vinp held by vcm. No element is added for
+* them, because any added node moves idd_ua in its eleventh digit. Instead the inductor is
+* cut to 1 nH, so that vofs drives 1 V ac between vinn and vout.
+* Gate-drain: the servo capacitor holds vinn and returns the drive current, which i(vofs)
+* takes off again. It is cut to 1 uF so that v(vfb), from which its current is worked out,
+* stands well above round-off, and the load is removed so that little is taken off.
+* Input: the load, raised to 1 F, holds vout, the servo capacitor is all but removed, and
+* i(vofs) is the whole current into vinn.
+alter vcm acmag=0
+alter lservo = 1n
+alter cservo = 1u
+alter cload = 1a
+alter vofs acmag=1
+ac dec 10 100 10k
+let omega = 2*pi*real(frequency)
+let igate = j(omega*1u*v(vfb)) - i(vofs)
+let cgd = imag(igate/(v(vout) - v(vfb)))/omega*1e15
+meas ac cgd_ff find cgd at=1k
+set cgd_vcm = "$&cgd_ff"
+alter cload = 1
+alter cservo = 1e-24
+alter vofs acphase=180
+ac dec 10 100 10k
+let omega = 2*pi*real(frequency)
+let cin = imag(i(vofs)/v(vfb))/omega*1e15 - $cgd_vcm
+meas ac cin_ff find cin at=1k
 .endc
 .end

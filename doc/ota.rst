@@ -75,6 +75,13 @@ Bench
 
 bench/ota.sp holds the output at a chosen level with a DC servo (a 1e12 H inductor from vout to vinn and 1 F to ground), so ``.op`` sets the operating point and ``.ac`` sees the open loop into 10 pF. An offset source in the servo moves the output to vcm - 0.6 V and vcm + 0.6 V for the output-range runs. The input range is read from a DC sweep of vcm in unity gain, as the level at which the tail current falls 5 % below its value 200 mV under vcm.
 
+The deck ends with two ac charge runs at the servo's operating point, output at vcm, that measure the capacitances at vinn. They add no element to the circuit, because even a disconnected one moves idd_ua in its eleventh digit. Instead lservo is cut to 1 nH, so that vofs becomes a 1 V ac source between vinn and vout, and vinp is held by vcm.
+
+- Gate-drain: vout is driven while the servo capacitor, cut to 1 uF, holds vinn at ac ground. The current into vinn is the capacitor's current less i(vofs), with the load removed so that little is taken off.
+- Input: vinn is driven while the load, raised to 1 F, holds vout. i(vofs) is then the whole current into vinn.
+
+Both are read at 1 kHz, and at 100 Hz and 10 kHz they agree within 0.01 % at every corner on both netlists. cin_ff is the total at vinn less cgd_ff, because the z-model takes the input capacitance as grounded at the summing node and the gate-drain capacitance as a capacitor from the output to that node. With the charge runs in place, every figure that the deck printed before is unchanged to its last digit at tt on both netlists, in the nominal run and in its 30 mismatch samples (``signoff sim signoff/ota.toml ota --corner tt``, with and without ``--schematic``).
+
 .. list-table::
    :header-rows: 1
 
@@ -92,6 +99,10 @@ bench/ota.sp holds the output at a chosen level with a DC servo (a 1e12 H induct
      - input common-mode ceiling
    * - offset_mv
      - output minus vcm in unity gain
+   * - cgd_ff
+     - current into vinn per volt of ac on vout at 1 kHz, vinn and vinp at ac ground (fF)
+   * - cin_ff
+     - capacitance from vinn to ground at 1 kHz, vout and vinp at ac ground, cgd_ff taken off (fF)
 
 Results
 -------
@@ -158,7 +169,7 @@ These figures come from ``signoff run signoff/ota.toml`` on the extracted netlis
      - 0.749
      - 1.001
 
-A0 moves by only 0.13 dB over the corners. The largest value of 1/A - 1/A0(tt) is 4.9e-5 (ss_cold), far inside the 0.00269 that the prewarp's corner check applies. The same run gives an input offset of -1.03 mV mean with 6.23 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
+A0 moves by only 0.13 dB over the corners. The largest value of 1/A - 1/A0(tt) is 4.9e-5 (ss_cold), far inside the 0.00269 of the finite-gain line. The prewarp's corner check takes this and the capacitances together as the z-model's notch at each corner (doc/zmodel.rst). The same run gives an input offset of -1.03 mV mean with 6.23 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
 
 Tying the pair's well to the tail lowered its threshold, so the tail node sits lower and the pair has less drain-source voltage when vout is at vcm + 0.6 V. gain_ratio_high fell from 0.992 to 0.749 at fs_hot and from 1.005 to 0.959 at tt, against its limit of 0.708. The other rows moved by less than 0.1 dB or 3 %, icm_max_v rose by about 50 mV at every corner, and the offset's 3 sigma went from 4.86 to 6.23 mV. The table gives the four main figures with the well on vdda (the sign-off run of commit b63fc13, as recorded in this note at that commit) and on the tail (the run above).
 
@@ -229,7 +240,31 @@ Tying the pair's well to the tail lowered its threshold, so the tail node sits l
      - 2.37
      - 2.08
 
-``wimprew gain`` reads the A0 table above from the bench's run logs of that run (build/signoff/ota/spec/ota/CORNER/run.log).
+The capacitances at vinn come from the same run, as two stretch rows without a limit. The extraction adds 2.9 fF of wiring between vinn and vout to cgd_ff and about 5.6 fF to cin_ff, against the schematic's 5.36 fF and 144.20 fF at tt (``make crosscheck``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+   * - cgd_ff (fF)
+     - 8.235
+     - 8.037
+     - 8.471
+     - 8.270
+     - 8.228
+   * - cin_ff (fF)
+     - 149.75
+     - 150.22
+     - 149.50
+     - 149.51
+     - 150.39
+
+``wimprew gain`` reads the A0 table and the two capacitances above from the bench's run logs of that run (build/signoff/ota/spec/ota/CORNER/run.log) into design/ota_gain.json.
 
 Cross-check
 -----------
@@ -251,6 +286,30 @@ Cross-check
      - 196.19
      - 196.83
      - -0.32 %
+
+It also compares the two capacitances with hand figures of the inverting half of the pair (W = 2 x 11.5 um, L = 8 um). cgdo, cgso, toxe and epsrox are read at run time from the kit's pfet_g5v0d10v5 model cards and its tt corner file under $PDK_ROOT, and Cox = epsrox eps0/toxe. These allow 25 %, so that a factor of 2 fails. The hand figures assume the following:
+
+- cgd is the overlap capacitance cgdo W alone.
+- The gate-source capacitance is 2/3 W L Cox, the channel charge's share in saturation, plus cgso W.
+- The tail follows half of vinn, so half of vinn appears across the gate-source capacitance. The pair's sources hold the tail at 1/(2 gm), about 40 kOhm, while the 141.5 fF of its n-well to the substrate (from the extraction) is 1.1 GOhm at 1 kHz. In the input run the tail moves 0.498 to 0.499 V per volt on vinn at every corner, on both netlists. A tail held at ac ground would double the hand figure to 365 fF and fail by 60 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Hand
+     - Error
+   * - gate-drain capacitance, cgdo W (fF)
+     - 5.360
+     - 4.466
+     - +20.01 %
+   * - input capacitance, (2/3 W L Cox + cgso W)/2 (fF)
+     - 144.196
+     - 182.482
+     - -20.98 %
+
+Both hand figures miss by about 20 %, for reasons that the operating point at tt on the schematic shows. The bench's cgd also holds the fringe and bias-dependent overlap (0.47 fF) and 0.39 fF from the tail, which moves 1.35 mV per volt on vout and so couples through the gate-source capacitance. The pair runs in moderate inversion (gm/Id = 12.4, 0.13 V above threshold), where the model's gate-source and gate-bulk capacitances add up to 0.52 W L Cox rather than 2/3.
 
 Layout
 ------

@@ -1,13 +1,24 @@
+import ast
 import math
+import operator
 import sys
 from pathlib import Path
 
 from . import InputError
-from . import spice
+from . import capplan, spice
+from .kit import device_model
 from .schematic import instances, read_view
 
 TOLERANCE = 0.10
+CAPACITANCE_TOLERANCE = 0.25  # a factor of 2 in either capacitance fails
 CLOAD = 10e-12  # F, the ota bench's load
+EPSILON_0 = 8.8541878128e-12  # F/m
+KIT = "sky130"
+CARDS = "libs.ref/sky130_fd_pr/spice"
+CORNER = "tt"
+SATURATION_SHARE = 2 / 3  # of W L Cox, gate to source in strong inversion
+TAIL_SHARE = 0.5  # of vinn, seen on the tail with vinp held
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 def split_bench(path):
@@ -58,7 +69,100 @@ def hand_figures(values, saved, view):
     return {"a0_db": 20 * math.log10(gm / gds), "ugf_khz": gm / (2 * math.pi * CLOAD) / 1e3}
 
 
-def compare(bench_values, hand):
+# INPUT CAPACITANCES
+
+def evaluate(text, lookup, where):
+    """A kit expression of numbers and parameters joined by + - * /."""
+    def value(node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            return lookup(node.id)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            left = value(node.left)
+            # A mismatch term that MC_MM_SWITCH = 0 switches off is skipped, so its AGAUSS is never needed
+            if left == 0 and isinstance(node.op, ast.Mult):
+                return 0.0
+            return OPERATORS[type(node.op)](left, value(node.right))
+        raise InputError(f"kit: {where}: cannot evaluate {ast.unparse(node)!r}")
+
+    try:
+        tree = ast.parse(text.strip("'{} ").lower(), mode="eval")
+    except SyntaxError:
+        raise InputError(f"kit: {where}: {text!r} is not an expression") from None
+    return value(tree.body)
+
+
+def gate_parameters(device, kit_root=None, corner=CORNER):
+    """cgdo and cgso (F/m), toxe (m) and epsrox of a device from the kit's model cards at a corner.
+
+    The discrete corner file sets overlap_mult and toxe_mult and includes the cards. At tt they give
+    the same cgdo and toxe as the combined models that the benches simulate."""
+    folder = capplan.kit_folder(kit_root)
+    model = device_model(KIT, device)
+    corner_path = folder / CARDS / f"{model}__{corner}_discrete.corner.spice"
+    where = capplan.relative(corner_path, folder)
+    settings = {name.lower(): float(value) for name, value in spice.GLOBALS.items()}
+    written = {}
+    cards = []
+    for line in capplan.statements(corner_path):
+        head = line.split(None, 1)[0].lower()
+        if head == ".param":
+            for name, raw in capplan.ASSIGNMENT.findall(line[len(head):]):
+                written[name.lower()] = raw
+        elif head.startswith(".inc"):
+            match = capplan.INCLUDE.match(line)
+            if match:
+                included = (corner_path.parent / match.group(1)).resolve()
+                cards += [card for card in capplan.statements(included)
+                          if card.lower().startswith(f".model {model}__model.")]
+
+    def lookup(name):
+        if name in settings:
+            return settings[name]
+        if name not in written:
+            raise InputError(f"kit: {name} is not set in {where}")
+        return capplan.spice_value(name, written[name], where)
+
+    if not cards:
+        raise InputError(f"kit: {where} includes no {model} model cards")
+    values = {}
+    for card in cards:
+        fields = {name.lower(): raw for name, raw in capplan.ASSIGNMENT.findall(card)}
+        for key in ("cgdo", "cgso", "toxe", "epsrox"):
+            if key not in fields:
+                raise InputError(f"kit: a {model} card through {where} has no {key}")
+            value = evaluate(fields[key], lookup, f"{where}, {key}")
+            if not math.isclose(values.setdefault(key, value), value, rel_tol=1e-9):
+                raise InputError(f"kit: the {model} bins through {where} differ in {key}")
+    return values
+
+
+def capacitance_figures(view, kit_root=None):
+    """cgd = cgdo W and cin = (2/3 W L Cox + cgso W) / 2 of the inverting half of the pair.
+
+    The tail is taken to follow half of vinn while vinp is held, so only half of vinn appears
+    across the gate-source capacitance. The pair's sources hold the tail at 1/(2 gm), and its
+    other loads, the tail drains and the pair's n-well to the substrate, are far higher in
+    impedance at 1 kHz. The bench shows the tail at 0.499 of vinn.
+
+    Both figures are rough by about 20 %. The pair runs in moderate inversion, where the model's
+    gate charge is near 0.52 W L Cox rather than 2/3, so cin reads high. cgdo alone leaves out the
+    fringe and bias-dependent overlap and the tail's movement under vout, so cgd reads low."""
+    group = view["groups"]["inn"]
+    width = group["units"] * group["w"] * 1e-6
+    length = group["l"] * 1e-6
+    kit = gate_parameters(group["model"], kit_root)
+    cox = kit["epsrox"] * EPSILON_0 / kit["toxe"]
+    gate_source = SATURATION_SHARE * width * length * cox + kit["cgso"] * width
+    return {"cgd_ff": kit["cgdo"] * width * 1e15, "cin_ff": gate_source * (1 - TAIL_SHARE) * 1e15}
+
+
+# COMPARISON
+
+def compare(bench_values, hand, tolerance=TOLERANCE):
     rows = []
     for name, hand_value in hand.items():
         if name not in bench_values:
@@ -66,7 +170,7 @@ def compare(bench_values, hand):
         bench_value = bench_values[name]
         linear = (lambda v: 10 ** (v / 20)) if name.endswith("_db") else (lambda v: v)
         error = linear(bench_value) / linear(hand_value) - 1
-        rows.append((name, bench_value, hand_value, error, abs(error) <= TOLERANCE))
+        rows.append((name, bench_value, hand_value, error, abs(error) <= tolerance))
     return rows
 
 
@@ -76,7 +180,8 @@ def run(bench="bench/ota.sp", netlist="netlist/ota.spice", view_path="design/ota
     bench_values = spice.figures(spice.run(compose(title, body, netlist), Path(folder) / "bench"))
     deck, saved = operating_point_deck(bench, netlist, view)
     point = spice.figures(spice.run(deck, Path(folder) / "op"))
-    return compare(bench_values, hand_figures(point, saved, view))
+    return (compare(bench_values, hand_figures(point, saved, view))
+            + compare(bench_values, capacitance_figures(view), CAPACITANCE_TOLERANCE))
 
 
 def main():
