@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones tones-one-pole psrr-study psrr-rails psrr-wells clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells clean
 
 all: size netlist benches layout signoff
 
@@ -66,12 +66,16 @@ crosscheck: netlist benches
 	$(PYTHON) -m wimprew.psrr --study $(PSRR_SIM)/tt_periods_100.0
 
 # SCHEMATIC-LEVEL STUDIES, outside CI; each writes build/<study>/report.json
-blocks charge probe tones: netlist
+blocks charge probe tones solver: netlist
 	$(PYTHON) -m wimprew.cli $@
 
 # the tones with one-pole op-amps in place of the OTAs
 tones-one-pole: netlist
-	$(PYTHON) -m wimprew.cli tones --one-pole --runs build/tones_one_pole
+	$(PYTHON) -m wimprew.cli tones --one-pole --ota-capacitances 200 0 --runs build/tones_one_pole
+
+# the tones with the OTA's extracted cell from its last sign-off run, as the prewarp assumes it
+tones-extracted: netlist
+	$(PYTHON) -m wimprew.cli tones --ota-netlist build/signoff/ota/netlists/ota.spice --runs build/tones_extracted
 
 # PSRR STUDIES, outside CI
 # psrr-study: a 100-period record at every corner, fitted over its first N periods, and a DFT of it.

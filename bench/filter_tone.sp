@@ -17,7 +17,7 @@ ebuffer vbuffer vcm vout vcm 1
 a_out %v(xdut.p1) %gd(vbuffer hout) swi
 chold hout vcm 1n
 
-.option method=gear interp
+.option interp
 .tran {tclk/4} {periods*tclk} 0 {tclk/100}
 
 .control

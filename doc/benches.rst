@@ -170,9 +170,33 @@ First proof at tt
      - -32.32
      - -33.96
 
-The notch of the schematic lies at 49.881 Hz (-0.238 %) with 46.1 dB of attenuation at 50 Hz, inside the specification's 49.5 to 50.5 Hz and above its 40 dB. The z-model of the plan at the same A0 (304.49) puts it at 49.9966 Hz with 76.9 dB. Part of the difference is understood. The OTA's input capacitance on x1 and x2 (about 200 fF, which the prewarp does not know) moves the z-model's notch by -0.034 %, and the effective C6 and C3 above by about -0.012 %. The remaining -0.19 % comes from the OTA. ``make tones-one-pole`` runs the same three tones and reference run with the filter's switches and clock generator but a one-pole op-amp of gain 304.49 with 200 fF at its input (bench/onepole_ota.sp) in place of each OTA. It puts the notch at 49.978 Hz (-0.044 %) with 61.0 dB at 50 Hz, which the z-model with that input capacitance and the effective C3 and C6 account for. The transistor OTA therefore acts in the filter as if its gain were about 150, half its DC gain, although an exploratory run of bench/charge/nagaraj.sp at tt with the OTA and the bias in place of the one-pole model (not kept) put that integrator alone, under a held input step, within 0.07 % of the exact charge model at A = 304.49, most of it the switch charge of the sizes of that time. The gate-drain capacitance of the OTA's inverting input pair, which would add to C1 and C2, is not the path: the operating point at tt gives 8 aF. The cause is not found yet, and it uses most of the notch budget of +-0.35 %. Each tone run took 1,340 to 1,440 CPU s for 170 periods, beside three other ngspice runs on two cores.
+The notch of the schematic lies at 49.881 Hz (-0.238 %) with 46.1 dB of attenuation at 50 Hz, inside the specification's 49.5 to 50.5 Hz and above its 40 dB. The z-model of the plan at the same A0 (304.49) puts it at 49.9966 Hz with 76.9 dB. Part of the difference is understood. The OTA's input capacitance on x1 and x2 (about 200 fF, which the prewarp does not know) moves the z-model's notch by -0.034 %, and the effective C6 and C3 above by about -0.012 %. The remaining -0.19 % comes from the OTA. ``make tones-one-pole`` runs the same three tones and reference run with the filter's switches and clock generator but a one-pole op-amp of gain 304.49 with 200 fF at its input (bench/onepole_ota.sp) in place of each OTA. It puts the notch at 49.978 Hz (-0.044 %) with 61.0 dB at 50 Hz, which the z-model with that input capacitance and the effective C3 and C6 account for. The transistor OTA therefore acts in the filter as if its gain were about 150, half its DC gain, although an exploratory run of bench/charge/nagaraj.sp at tt with the OTA and the bias in place of the one-pole model (not kept) put that integrator alone, under a held input step, within 0.07 % of the exact charge model at A = 304.49, most of it the switch charge of the sizes of that time. The gate-drain capacitance of the OTA's inverting input pair, which would add to C1 and C2, is not the path: the operating point at tt gives 8 aF. It uses most of the notch budget of +-0.35 %. The cause, the overlap capacitance that the operating point does not show, is found and taken into the prewarp in the next section. Each tone run took 1,340 to 1,440 CPU s for 170 periods, beside three other ngspice runs on two cores.
 
 A first set of tone runs hung the 1 nF hold capacitor directly on vout and read 41.7 dB at 50 Hz. That figure belongs to the bench error described above, not to the filter.
+
+The tt tone with the OTA's capacitances in the prewarp
+-----------------------------------------------------
+
+The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by four times Cgd/C1 (doc/zmodel.rst). The plan is now prewarped for the OTA's A0 and both of its capacitances as the extracted OTA shows them (149.75 and 8.235 fF at tt), which gives C1 = 25.996418 and C2 = 26.046168 units. The filter's schematic carries the schematic OTA, whose overlap lacks the 2.9 fF of wiring between vinn and vout that the OTA's layout adds (5.36 fF, doc/ota.rst). We therefore ran the tone study twice on the renewed plan, once with the schematic netlist as it is and once with the OTA's extracted cell from its last sign-off run in place of the schematic OTA. Each run compares with the z-model at the capacitances of its own OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Notch (Hz)
+     - z-model notch (Hz)
+     - At 50 Hz (dB)
+   * - OTA's extracted cell (``make tones-extracted``)
+     - 49.9953 (-0.009 %)
+     - 49.9966
+     - 60.32
+   * - Schematic OTA (``make tones``, z-model by ``wimprew tones --ota-capacitances 144.196 5.360``)
+     - 50.0588 (+0.118 %)
+     - 50.0546
+     - 51.12
+
+With the OTA as it will be placed, the notch at tt lies 0.009 % below 50 Hz, within the 0.1 % asked of this study, and each run lands within 0.008 % of its z-model. The schematic netlist misses by +0.118 % only because its OTA lacks the layout's overlap, as its own z-model predicts. The 50 Hz depth of the extracted run is 60.3 dB against 68.8 dB in the z-model, which does not hold the switches. We have not split that difference further. The gains at 49.5 and 50.5 Hz agree with the z-model within 0.1 dB. Each tone run took 172 to 215 CPU s for 170 periods with trapezoidal integration and Sparse 1.3, four ngspice runs beside each other on the machine's eight cores.
 
 Cost of the simulation (design review D4)
 -----------------------------------------
@@ -212,6 +236,38 @@ Cost of the simulation (design review D4)
 The probe ran alone on the machine's two cores. At 2.9 CPU s per period (reltol 1e-4, quiet) the response bench of 64 periods costs about 185 CPU s a corner on the schematic, twice the 90 s of the plan's first estimate, and the ripple bench's 30 periods cost about 440 s. Runs that share the cores with other ngspice runs take up to 1.5 times the CPU seconds. The bench budgets of the next issue are set from these figures, and the extracted netlist will cost more.
 
 The square ripple has edges every 500 ns, and each one forces the solver onto small steps. A quiet run needs its rails as plain sources: a pulse source of zero height still places breakpoints on its edges, which made a quiet period cost 4.1 s instead of 1.5 s in a first probe at reltol 1e-3 with the first switch sizes.
+
+Solver settings
+---------------
+
+The transistor-level studies and the sign-off use trapezoidal integration with the Sparse 1.3 matrix package of ngspice. For the studies the setting is placed once, in the model header of wimprew/spice.py (``.options method=trap``), and the sign-off sets the same in signoff/notch_filter.toml (``sparse method=trap reltol=1e-4``). Before this, the studies ran KLU and gear. ``make solver`` runs the filter's netlist (here that of commit 3d8714e) at tt under both settings with a 100 mV, 50 Hz tone from the z-model's steady state at reltol 1e-4, for 2 and for 12 clock periods. vout is compared at the end of every phase 1 over the 12 periods, and the cost per period is taken from the difference of the two lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 14 14 12
+
+   * - Setting
+     - Options
+     - Largest vout difference (uV)
+     - 2 periods (CPU s)
+     - 12 periods (CPU s)
+     - Per period (CPU s)
+   * - KLU, gear
+     - ``klu method=gear``
+     - reference
+     - 24.9
+     - 143.7
+     - 11.88
+   * - Sparse 1.3, trap
+     - ``method=trap``
+     - 0.80
+     - 2.5
+     - 12.1
+     - 0.96
+
+The two settings agree within the study's limit of 1 uV, and the largest difference is on the first sample. Most of the saving comes from the matrix package. An exploratory run of all four pairings through the same study code (not kept in the repository) gave 10.3 (trap) and 14.1 (gear) CPU s per period with KLU against 1.0 and 1.5 with Sparse.
+
+The charge benches keep their tighter tolerances (reltol 1e-5, abstol 1e-12, vntol 1e-7) under the same setting. With it the effective errors of ``make charge`` move by at most 0.0011 % and the Ki-89 offsets by less than 0.1 uV per period, but the Nagaraj-86 offset falls by 544 uV per period at every corner (+2108 to +1563 uV at tt, +1910 to +1366 at ss_cold, +2033 to +1489 at ff_hot). Exploratory runs at tt, which are not kept in the repository, show that the change follows the matrix package, not the integration method or the tolerances. Under KLU that bench reaches its operating point only by source stepping, after both kinds of gmin stepping fail, and its offset then grows with gmin 2.6 times as fast as under Sparse. Where gmin stepping succeeds (Ki-89, or Nagaraj-86 at gmin = 1e-11) the two packages agree, so we take the KLU figures for an artifact of that path. Under Sparse the offset is linear in gmin, from +1225 uV per period at gmin = 1e-15 to +4615 at 1e-11, so about 340 uV of the figure at the default 1e-12 belongs to gmin. The charge table above was taken with KLU.
 
 Start-up (design review D11)
 ----------------------------
@@ -261,7 +317,7 @@ The table gives the figure with the input pair's well on vdda and on the tail no
      - 52.98
      - 1.0008
 
-Every corner meets the specification's 40 dB with the well on the tail, by 9.9 dB at ff_hot. The well on vdda reproduces the design review's probe within 0.5 dB (finding M4 of the revised plan's review). With the well on the tail the figures are 2.7 to 6.6 dB below that probe's 59.0, 56.5 and 57.9 dB at tt, ff_hot and sf_cold. The split by rail at tt (``make psrr-rails``, and the same two runs in the copy of ``make psrr-wells``) shows where the rest of the supply gain now comes from.
+Every corner meets the specification's 40 dB with the well on the tail, by 9.9 dB at ff_hot. The plan prewarped for the OTA's capacitances (below) moves these by at most 0.01 dB (56.27, 52.42, 49.87, 54.85 and 52.97 dB in the same order, from ``signoff run signoff/notch_filter.toml`` on that plan). The well on vdda reproduces the design review's probe within 0.5 dB (finding M4 of the revised plan's review). With the well on the tail the figures are 2.7 to 6.6 dB below that probe's 59.0, 56.5 and 57.9 dB at tt, ff_hot and sf_cold. The split by rail at tt (``make psrr-rails``, and the same two runs in the copy of ``make psrr-wells``) shows where the rest of the supply gain now comes from.
 
 .. list-table::
    :header-rows: 1

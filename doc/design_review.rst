@@ -74,7 +74,7 @@ Findings of the review
      - A typical A0 of 46 dB with a floor of 42 dB moves the notch by 0.557 x (1/126 - 1/200) = 0.163 %, over the 0.15 % line. A plain 5T probe gave 44.3 dB at tt and 41.2 dB at ff_hot, already 0.147 % from that one corner.
      - medium
      - The dB floor is replaced by 1/A - 1/A0(tt) at most 0.00269 at every corner and crossing, checked from the measured A0 table. If it fails, the OTA gets more gain and no other line is loosened.
-     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check applies 1/A - 1/A0(tt) <= 0.00269 to the measured table (worst ss_cold, 4.9e-5) and is tested just past the limit and with the worst corner in both orders.
+     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check now takes the z-model's notch at every corner, with that corner's A0 and OTA capacitances, within 0.15 % of 50 Hz, which holds 1/A - 1/A0(tt) and the capacitances' spread together (worst ff_hot, -0.070 %). It is tested just past 0.15 % on both sides and with the worst corner in both orders.
    * - D13
      - The plan's text put the poles at 50.5 Hz and the gain above the notch at 1.019, where the rebuilt z-model gives 50.000 Hz, Q = 1.000 and -0.044 dB at 500 Hz. The supply figure was described as the mean of the two rails' currents. A 100 mV ripple on vddd moves each switch's charge by about 0.1 fC, about -46 dB input-referred for one summing-node switch and -34 dB for four in phase, which would fail psrr_1khz.
      - low
@@ -86,7 +86,7 @@ The review also found these sound, so they need no entry: leakage of an off swit
 Findings of the revised plan's review
 -------------------------------------
 
-The review of the revised plan added findings M1 to M4 and R1 to R5. Only M4 is carried so far. The others come with the response, startup and budget work and get their rows here when that is built.
+The review of the revised plan added findings M1 to M4 and R1 to R5. M1, M2 and M4 are carried so far. The others come with the response, startup and budget work and get their rows here when that is built.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +97,16 @@ The review of the revised plan added findings M1 to M4 and R1 to R5. Only M4 is 
      - Severity
      - Fix
      - Carried by
+   * - M1
+     - The first transistor tone at tt put the notch at 49.881 Hz (-0.24 %) with 46.1 dB. The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by about 0.38 %, and BSIM4's operating-point cgd (8 aF) does not show it.
+     - high
+     - The OTA bench measures the input and gate-drain capacitances at every corner, ``wimprew gain`` carries them into the gain table, and the z-model and the prewarp take both (C1 25.996418 and C2 26.046168 units for the extracted OTA). The corner check is the z-model's notch at every corner within 0.15 %.
+     - The VCVS biquad at gain 100 with 0, 5 and 50 fF of gate-drain capacitance against the z-model (doc/zmodel.rst, ``test_zmodel_matches_ngspice_with_the_ota_capacitances``). The tt tone with the OTA's extracted cell: 49.9953 Hz (-0.009 %) with 60.3 dB (doc/benches.rst, ``make tones-extracted``). The rows gate_drain_capacitance and input_capacitance of signoff/ota.toml. The response rows at every corner come with the response bench.
+   * - M2
+     - KLU with gear integration cost 11.9 CPU s a clock period of the filter at tt, against 0.96 with trapezoidal integration and Sparse 1.3 at the same reltol.
+     - medium
+     - Trapezoidal integration with Sparse 1.3 at reltol 1e-4 for every transistor-level study, set once in the model header, as the sign-off already sets it.
+     - ``make solver`` (doc/benches.rst, Solver settings): vout within 0.80 uV over 12 periods with both settings. The seconds per period are in the same section.
    * - M4
      - On the schematic netlist, a 100 mV, 1 kHz sine on both rails gives psrr_1khz of 29.5 to 32.8 dB over the corners, against the specification's 40 dB. The path is the second OTA's input pair, whose n-well sits on vdda.
      - high
@@ -117,7 +127,7 @@ A second reading of the plan found three more cases, by reading alone. The bench
      - Rule
    * - miss:review2_continuous_tone
      - The plan never says in which phase C6 samples vin. If C6 samples in phase 2 while C7 and vout are read at the end of phase 1, a continuous tone sees the numerator ``C7 (1 - z^-1)^2 + (C3 C6 / C1) z^(-1/2)`` in place of ``z^-1``. At 50 Hz the half-period skew is 0.0188 rad, which with Q = 1 leaves a gain of 0.0188 (34.5 dB of attenuation). The response bench holds vin between steps, so both samples agree, the fit sees ``z^-1`` and the row passes at every corner.
-     - C6 samples vin at the end of phase 1, when vout is read. attenuation_50hz_db is also taken from a continuous 50 Hz tone at every corner, beside the stepped fit. The rebuilt arrangement already charges C6 in phase 1 (doc/zmodel.rst), and its z-model gives 77.6 dB for a continuous tone against 71.3 dB for vin stepped at the start of phase 2. The row stays listed until the response bench takes the continuous tone.
+     - C6 samples vin at the end of phase 1, when vout is read. attenuation_50hz_db is also taken from a continuous 50 Hz tone at every corner, beside the stepped fit. The rebuilt arrangement already charges C6 in phase 1 (doc/zmodel.rst), and its z-model with the OTA's capacitances gives 68.9 dB for a continuous tone against 58.9 dB for vin stepped at the start of phase 2. The row stays listed until the response bench takes the continuous tone.
    * - miss:review2_clr_release
      - With both rails rising in 1 us, the monitor's bias can be up after 100 us while the filter's bias takes up to 2 ms, which startup_bias still allows. For about 16 clock periods the switches run with weak OTAs and C1 and C2 collect wrong charge, which decays with the 6.4 ms pole time constant. The output must be within 20 mV two periods after clr falls, but the startup bench drives clr itself and can pass.
      - clr is held until both rails and the filter's bias are good, or for a guaranteed delay of more than 2 ms after both rails are up. startup_output is measured with the monitor driving clr.

@@ -41,7 +41,7 @@ Pins
 Capacitors
 ----------
 
-The prewarp runs at the OTA's typical A0 (306.26 at tt, from design/ota_gain.json) and ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
+The prewarp runs at the OTA's typical A0 (306.26 at tt) with its input and gate-drain capacitances (149.75 and 8.235 fF), all from design/ota_gain.json (doc/zmodel.rst), and ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ The prewarp runs at the OTA's typical A0 (306.26 at tt, from design/ota_gain.jso
      - Drawn
      - Plates (top, bottom)
    * - C1
-     - 26.182498
-     - 25 units and 11.855 um
+     - 25.996418
+     - 25 units and 9.965 um
      - s1, v1
    * - Ch1
      - 1
@@ -64,8 +64,8 @@ The prewarp runs at the OTA's typical A0 (306.26 at tt, from design/ota_gain.jso
      - 1 unit each
      - summing side, driven side
    * - C2, Ch2
-     - 26.098565
-     - 25 units and 11.000 um each
+     - 26.046168
+     - 25 units and 10.470 um each
      - s2, vout and x2, hp2
    * - C3
      - 1

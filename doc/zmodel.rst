@@ -122,6 +122,29 @@ C7 stays charged on s and x in both phases, so it does not act as a switched inp
 
 The two forms differ by -0.019 % in the notch at A = 100 after the prewarp of (17) and (18), and by -0.006 % at an A0 of 304.5. This residue is inside the 0.15 % finite-gain line of the budget.
 
+The OTA's capacitances
+----------------------
+
+The transistor OTA adds two capacitances at its inverting input x. Its input capacitance Ci (gate to source, tail and well, about 0.9 unit) sits from x to vcm, and the gate-drain overlap Cg of the inverting half of its pair (about 0.025 unit) sits from the output v to x. Both are present in both phases. The z-model takes them as they are, and the OTA bench measures both at every corner (doc/ota.rst).
+
+With the output v = -A x, x' and v' the values at the end of the previous phase 2 (where s is joined to x), and uk the input of branch k, charge conservation in the Nagaraj-86 integrator gives, at the end of phase 1,
+
+- node s: C2 (s - v) + Ch (s - x) + sum Ck (s - uk) = C2 (x' - v') - Ch x'
+- node x: Ch (x - s) + Ci x + Cg (x - v) = (Ch + Ci) x' + Cg (x' - v')
+
+and at the end of phase 2, with X and V = -A X the new values,
+
+- node x: C2 (X - V) + (Ch + Ci) X + Cg (X - V) = C2 (s - v) + Ch (x - s) + Ci x + Cg (x - v).
+
+The Ki-89 equations differ only in their branches: Ch equals C2, a non-inverting branch brings -Ck uk' onto s from its sample in phase 2, and C7 carries its charge from x in phase 2 to s in phase 1. ``wimprew.zmodel`` writes these balances for every floating node of a network (``Network``), so the same code serves both integrators and the biquad. The two capacitances are added by ``ota_capacitances``.
+
+Solved to first order in 1/A, Ci and Cg, with K the switched inputs over the integrating capacitor and Kh = Ch/C2, alpha becomes
+
+- Nagaraj-86: alpha = 1 - (1 + Kh + K)/A - (2 + K/Kh) (Cg + Ci/A)/C2
+- Ki-89: alpha = 1 - (1 + K)/A - (2 + K) (Cg + Ci/A)/C2
+
+(``ota_alpha_error``). The input capacitance is one more grounded branch divided by the gain, as the closed forms expect. The overlap is not divided by the gain: in phase 1 the output moves with the integrated charge, and Cg pulls x while s floats on the small holding capacitor, so its error is multiplied by the input charge over Ch. In the Nagaraj-86 integrator of the notch (K/Kh = 2) that makes 4 Cg/C1, about -0.38 % at 0.025 unit, and in the Ki-89 integrator about -0.20 %. The test ``test_first_order_ota_error_against_the_charge_model`` holds both forms to 2 % of the exact charge model at Ci = 0.9 and Cg = 0.0025 unit. Because the zeros follow the first integrator, the two capacitances (188 and 5.2 fF) put the notch of the design prewarped for A0 alone at 49.877 Hz (-0.25 %) in the z-model, with 46.2 dB at 50 Hz. The first transistor tone of doc/benches.rst gave 49.881 Hz and 46.1 dB.
+
 The biquad at VCVS gain 100
 ---------------------------
 
@@ -148,19 +171,97 @@ The whole biquad runs with ideal switches and two VCVS op-amps of gain 100, from
 
 The test ``test_zmodel_matches_ngspice_at_gain_100`` holds the prewarped case to 0.01 % in the notch and 1 dB at 50 Hz. For the unprewarped case the notch lies 0.29 Hz from the tone, where the linear estimate is worth about 0.002 %.
 
+The same bench takes the OTA's capacitances as plain capacitors around each VCVS op-amp (cin from x to ground, cgd from the output to x). With the prewarp of A0 = 100, cin = 149.8 fF of a 206.58 fF unit and three gate-drain capacitances, the bench follows the circuit form (``make vcvs``). Both notch columns use the one-tone estimate, which the far notch at 50 fF needs, and the z-model's own minimum is given beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cgd (fF)
+     - Notch, bench (Hz)
+     - Notch, z-model (Hz)
+     - z-model minimum (Hz)
+     - At 50 Hz, bench (dB)
+     - At 50 Hz, z-model (dB)
+   * - 0
+     - 49.95975
+     - 49.95971
+     - 49.95974
+     - 55.79
+     - 55.78
+   * - 5
+     - 49.85772
+     - 49.85768
+     - 49.85814
+     - 44.83
+     - 44.83
+   * - 50
+     - 49.05528
+     - 49.05528
+     - 49.07446
+     - 28.66
+     - 28.66
+
+The large value moves the notch down by 0.9 Hz on the bench as in the model, so the sign of the overlap's effect is the one the model gives. ``test_zmodel_matches_ngspice_with_the_ota_capacitances`` holds all three to 0.01 % and 1 dB.
+
 The decks (bench/vcvs) use XSPICE switches of 100 Ohm and 1 TOhm, a sample-and-hold of 1 nF on each output, gear integration at reltol 1e-7 and 0.1 fF on each op-amp input. Without that capacitance the x node and the holding capacitor float together when phase 1 ends and the transient solver stalls.
 
-Prewarp at the OTA's gain
--------------------------
+Prewarp at the OTA's gain and capacitances
+------------------------------------------
 
-The design prewarps at A0(tt) = 306.3 (49.722 dB, design/ota_gain.json, from the extracted ota bench with the input pair's n-well on the tail node), giving C1p = 26.182498 and C2p = Ch2 = 26.098565 from (3) and (11). The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower. The corner check over the five locked corners finds ss_cold worst, with 1/A - 1/A0(tt) = 4.9e-5 (a notch shift of -0.0027 %) against the limit of 0.00269. The circuit form of the prewarped design puts the notch at 49.9969 Hz (-0.006 %) with 77.6 dB at 50 Hz, the poles at 50.085 Hz with Q = 0.998, and -0.014 dB at 500 Hz (``make prewarp``).
+The design prewarps at the OTA's A0(tt) = 306.3 (49.722 dB) with its input capacitance of 149.75 fF and gate-drain capacitance of 8.235 fF, all from the extracted ota bench (design/ota_gain.json). At the tt unit of 206.58 fF these are 0.7249 and 0.03986 unit. The closed forms (3) and (11) give C1p = 26.182498 and C2p = 26.098565 for the gain alone. The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower.
+
+The closed forms know neither capacitance, so ``prewarp.ota_prewarp`` then solves for C1 and C2 on the circuit form of the biquad with both capacitances in each OTA, so that its notch and pole frequencies equal those of the closed-form design without them (Newton steps on the two frequencies, to 1e-9). With both capacitances at zero the closed forms stand unchanged, which keeps the worked example at C1p = 25.987907 and C2p = 25.732571. For the OTA above this gives C1 = 25.996418 and C2 = Ch2 = 26.046168 units, 0.71 % and 0.20 % below the closed forms, and the circuit form puts the notch at 49.9969 Hz (-0.006 %) with 68.9 dB at 50 Hz, the poles at 50.085 Hz with Q = 0.999, and -0.018 dB at 500 Hz (``make prewarp``). The 50 Hz depth falls from 77.6 dB because the overlap also moves the first integrator's beta, which no choice of C1 restores.
+
+The corner check takes the z-model's notch at each locked corner, with that corner's A0 and capacitances and the MiM unit of its cap corner (179.7 fF at cap low, 233.9 fF at cap high), and holds it within 0.15 % of 50 Hz, the finite-gain and OTA line of the notch budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A0
+     - cin (fF)
+     - cgd (fF)
+     - Notch (Hz)
+     - Shift
+   * - tt
+     - 306.26
+     - 149.75
+     - 8.23
+     - 49.9969
+     - -0.006 %
+   * - ss_cold
+     - 301.76
+     - 150.22
+     - 8.04
+     - 50.0191
+     - +0.038 %
+   * - ff_hot
+     - 304.01
+     - 149.50
+     - 8.47
+     - 49.9650
+     - -0.070 %
+   * - fs_hot
+     - 303.55
+     - 149.51
+     - 8.27
+     - 50.0156
+     - +0.031 %
+   * - sf_cold
+     - 302.24
+     - 150.39
+     - 8.23
+     - 49.9698
+     - -0.060 %
+
+The spread comes mostly from the MiM corners, because the OTA's capacitances stay within 3 % over the corners while the unit moves by 13 %. ff_hot is the worst corner, 0.08 % inside the line.
 
 The gain errors (6), (8), (13) and (15) give a reduction of exactly A0/dA0 = 12.5 at A = A0 -+ 8 %. The integrators' alpha and beta give 12.3 to 12.6 for the same case. The phase errors divide by tan(wT/2) in every form, as (9), (14) and (16) do and as the phase of 1/(1 - beta z^-1) needs. (7) as copied multiplies by it.
 
 Fault predictions
 -----------------
 
-Each case is the prewarped design at A0 = 306.3 in the circuit form (``make vcvs``):
+Each case is the prewarped design at A0 = 306.3 with the OTA's capacitances, in the circuit form (``make vcvs``):
 
 .. list-table::
    :header-rows: 1
@@ -173,27 +274,27 @@ Each case is the prewarped design at A0 = 306.3 in the circuit form (``make vcvs
      - Expected to fail
    * - Design
      - 49.9969 Hz (-0.006 %)
-     - 77.6 dB
-     - 50.085 Hz, 0.998
-     - -0.014 dB
+     - 68.9 dB
+     - 50.085 Hz, 0.999
+     - -0.018 dB
      -
    * - Ki-89 output read at the end of phase 2 by C4 and C5
-     - 50.467 Hz (+0.93 %)
-     - 31.1 dB
-     - 50.868 Hz, 1.021
-     - +0.151 dB
+     - 50.466 Hz (+0.93 %)
+     - 31.2 dB
+     - 50.865 Hz, 1.022
+     - +0.147 dB
      - spec:attenuation_50hz (40 dB). The notch stays inside 49.5 to 50.5 Hz.
    * - One unit off C1, through the plan
-     - 50.980 Hz (+1.96 %)
+     - 50.981 Hz (+1.96 %)
      - 28.1 dB
-     - 51.069 Hz, 1.018
-     - -0.014 dB
+     - 51.070 Hz, 1.019
+     - -0.018 dB
      - spec:notch_frequency and spec:attenuation_50hz
    * - One unit off C2, through the plan
-     - 49.9967 Hz (-0.007 %)
-     - 77.3 dB
-     - 51.054 Hz, 0.979
-     - +0.319 dB
+     - 49.9958 Hz (-0.008 %)
+     - 68.6 dB
+     - 51.053 Hz, 0.980
+     - +0.315 dB
      - no binding row, so the fault is planted in the layout only (lvs)
 
 Unlike the ideal z-model of the design review (D9), reading v2 half a period late moves the zeros here. In phase 2 the Ki-89 integrator takes the charge of the unswitched C7 as a plain integrator, so v2 at the end of phase 2 carries a share of vin, which C5 passes to the first integrator. The VCVS biquad at gain 100 confirms the prediction: 31.16 dB at 50 Hz on the bench against 31.16 dB from the z-model.
@@ -201,4 +302,4 @@ Unlike the ideal z-model of the design review (D9), reading v2 half a period lat
 Sampling instant of vin
 -----------------------
 
-C6 samples vin at the end of phase 1, when vout is read. For a continuous 50 Hz tone the circuit form gives 77.6 dB at 50 Hz, and 71.3 dB when vin is stepped at the start of phase 2 and held, as the response bench's stimulus will be. Both lie above 40 dB, but the two stimuli do not measure the same filter, so the attenuation at 50 Hz must also come from a continuous tone (second review, case 1).
+C6 samples vin at the end of phase 1, when vout is read. For a continuous 50 Hz tone the circuit form gives 68.9 dB at 50 Hz, and 58.9 dB when vin is stepped at the start of phase 2 and held, as the response bench's stimulus will be (``make vcvs``, with the OTA's capacitances). Both lie above 40 dB, but the two stimuli do not measure the same filter, so the attenuation at 50 Hz must also come from a continuous tone (second review, case 1).

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from wimprew import InputError, cli, prewarp
-from wimprew.prewarp import CORNER_LIMIT, Integrator
+from wimprew.prewarp import NOTCH_LIMIT_PERCENT, Integrator
 
 CASES = Path(__file__).parent / "cases" / "prewarp"
 WORKED = CASES / "worked_example.toml"
@@ -47,28 +47,130 @@ def test_summing_node_counts_as_an_input():
     assert prewarp.closed(FIRST, 100.0) - prewarp.closed(loaded, 100.0) == pytest.approx(0.5 / 101, rel=1e-9)
 
 
-# CORNER CHECK
+# OTA CAPACITANCES
 
-def table_with(excess, corner="ss_cold", typical=300.0):
-    return {"tt": typical, corner: 1 / (1 / typical + excess), "ff_hot": typical * 1.01}
+def notch_design(tmp_path, cin_ff=188.0, cgd_ff=5.2, changes=None):
+    """The worked example's capacitors behind a gain table with OTA capacitances at every corner."""
+    corners = ("tt", "ss_cold", "ff_hot")
+    table = {"a0_db": {corner: 49.7 for corner in corners}, "cin_ff": {corner: cin_ff for corner in corners},
+             "cgd_ff": {corner: cgd_ff for corner in corners}}
+    for key, corner, value in changes or ():
+        table[key][corner] = value
+    (tmp_path / "gain.json").write_text(json.dumps(table))
+    limits = Path(__file__).parents[1] / "signoff" / "notch_filter.limits.toml"
+    text = edited("a0 = 100.0", f'table = "gain.json"\ncorner = "tt"\ncorners = "{limits.as_posix()}"')
+    return write_case(tmp_path, text)
 
 
-@pytest.mark.parametrize("excess, flagged", [(CORNER_LIMIT + 1e-6, True), (CORNER_LIMIT - 1e-6, False)])
-def test_corner_check_just_past_the_limit(excess, flagged):
-    rows = {row["corner"]: row for row in prewarp.corner_check(table_with(excess))["rows"]}
-    assert rows["ss_cold"]["flagged"] is flagged
-    assert rows["ss_cold"]["notch_shift_percent"] == pytest.approx(-55.7 * excess, rel=1e-9)
+def test_without_ota_capacitances_the_closed_forms_stand(tmp_path):
+    design = prewarp.read_design(notch_design(tmp_path, 0.0, 0.0))
+    result = prewarp.prewarp(design)
+    for item in result["integrators"].values():
+        assert item["ota"] == item["closed"]
+
+
+def test_ota_prewarp_restores_the_notch_and_poles(tmp_path):
+    design = prewarp.read_design(notch_design(tmp_path))
+    gain = design["gain"]
+    assert gain["cin"] == pytest.approx(188.0 / gain["capacitances"]["tt"]["unit_ff"], rel=1e-12)
+    result = prewarp.prewarp(design)
+    closed = prewarp.prewarped_values(design, result, "closed")
+    target = prewarp.biquad_figures(closed, gain["a0"], design["fs_hz"])
+    plain = prewarp.biquad_figures(closed, gain["a0"], design["fs_hz"], gain["cin"], gain["cgd"])
+    warped = prewarp.biquad_figures(prewarp.prewarped_values(design, result), gain["a0"], design["fs_hz"],
+                                    gain["cin"], gain["cgd"])
+    assert warped == pytest.approx(target, rel=1e-8)
+    # the gate-drain capacitance lowers the first integrator's gain, so the notch falls and C1 must shrink
+    assert plain[0] < target[0] - 0.05
+    assert result["integrators"]["first"]["ota"] < result["integrators"]["first"]["closed"]
+
+
+def test_corner_units_follow_the_mim_corner(tmp_path):
+    gain = prewarp.read_design(notch_design(tmp_path))["gain"]["capacitances"]
+    assert gain["ss_cold"]["unit_ff"] > gain["tt"]["unit_ff"] > gain["ff_hot"]["unit_ff"]
+    assert gain["ss_cold"]["cgd"] < gain["tt"]["cgd"] < gain["ff_hot"]["cgd"]
+
+
+def gain_of(a0_by_corner, cgd_units=0.0):
+    capacitances = {corner: {"cin": 0.0, "cgd": cgd_units, "cin_ff": 0.0, "cgd_ff": 0.0, "unit_ff": 206.0}
+                    for corner in a0_by_corner}
+    return {"table": dict(a0_by_corner), "capacitances": capacitances}
+
+
+def shift_at(a0):
+    """The z-model notch shift of the worked example's prewarp at A0 = 100, seen with gain a0."""
+    design = prewarp.read_design(WORKED)
+    values = prewarp.prewarped_values(design, prewarp.prewarp(design))
+    return prewarp.corner_check(values, gain_of({"tt": a0}), design["fs_hz"])["rows"][0]["shift_percent"]
+
+
+def test_corner_check_just_past_the_limit():
+    design = prewarp.read_design(WORKED)
+    values = prewarp.prewarped_values(design, prewarp.prewarp(design))
+    # the notch falls as the gain falls, about 0.55 % per unit of 1/A: find the gains either side of -0.15 %
+    low, high = 30.0, 100.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if shift_at(middle) < -NOTCH_LIMIT_PERCENT else (low, middle)
+    check = prewarp.corner_check(values, gain_of({"tt": 100.0, "ss_cold": low * 0.999, "ff_hot": high * 1.001}),
+                                 design["fs_hz"])
+    rows = {row["corner"]: row for row in check["rows"]}
+    assert rows["ss_cold"]["flagged"] and not rows["ff_hot"]["flagged"]
+    assert rows["ss_cold"]["shift_percent"] == pytest.approx(-NOTCH_LIMIT_PERCENT, abs=0.001)
+
+
+def test_corner_check_flags_a_notch_too_high():
+    design = prewarp.read_design(WORKED)
+    values = prewarp.prewarped_values(design, prewarp.prewarp(design))
+    values = dict(values, C1=values["C1"] * (1 - 0.004))
+    check = prewarp.corner_check(values, gain_of({"tt": 100.0}), design["fs_hz"])
+    assert check["rows"][0]["shift_percent"] > NOTCH_LIMIT_PERCENT and check["rows"][0]["flagged"]
 
 
 @pytest.mark.parametrize("low, high", [("ss_cold", "sf_cold"), ("sf_cold", "ss_cold")])
 def test_worst_corner_in_both_orders(low, high):
-    table = {"tt": 300.0, low: 250.0, high: 280.0}
-    assert prewarp.corner_check(table)["worst"] == low
+    design = prewarp.read_design(WORKED)
+    values = prewarp.prewarped_values(design, prewarp.prewarp(design))
+    check = prewarp.corner_check(values, gain_of({"tt": 100.0, low: 60.0, high: 80.0}), design["fs_hz"])
+    assert check["worst"] == low
 
 
-def test_corner_check_needs_the_typical_corner():
+def test_corner_check_needs_the_typical_corner_and_its_capacitances():
+    design = prewarp.read_design(WORKED)
+    values = prewarp.prewarped_values(design, prewarp.prewarp(design))
     with pytest.raises(InputError, match="tt"):
-        prewarp.corner_check({"ss_cold": 250.0})
+        prewarp.corner_check(values, gain_of({"ss_cold": 250.0}), design["fs_hz"])
+    gain = gain_of({"tt": 250.0, "ss_cold": 250.0})
+    del gain["capacitances"]["ss_cold"]
+    with pytest.raises(InputError, match="corner ss_cold has no OTA capacitances"):
+        prewarp.corner_check(values, gain, design["fs_hz"])
+
+
+@pytest.mark.parametrize("key, corner, value, message", [
+    ("cin_ff", "ss_cold", float("nan"), "cin_ff: corner ss_cold"),
+    ("cgd_ff", "ff_hot", -1.0, "cgd_ff: corner ff_hot: -1 fF is negative"),
+    ("cgd_ff", "ff_hot", "5.2", "cgd_ff: corner ff_hot"),
+])
+def test_bad_ota_capacitance_names_the_corner(tmp_path, key, corner, value, message):
+    with pytest.raises(InputError, match=message):
+        prewarp.read_design(notch_design(tmp_path, changes=[(key, corner, value)]))
+
+
+def test_gain_table_without_ota_capacitances_fails(tmp_path):
+    path = notch_design(tmp_path)
+    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.7}, "cin_ff": {"tt": 188.0}}))
+    with pytest.raises(InputError, match="no cgd_ff table"):
+        prewarp.read_design(path)
+
+
+def test_corner_missing_from_the_corners_file_fails(tmp_path):
+    path = notch_design(tmp_path)
+    table = json.loads((tmp_path / "gain.json").read_text())
+    for key in ("a0_db", "cin_ff", "cgd_ff"):
+        table[key]["nokit_corner"] = table[key]["tt"]
+    (tmp_path / "gain.json").write_text(json.dumps(table))
+    with pytest.raises(InputError, match="no corner 'nokit_corner'"):
+        prewarp.read_design(path)
 
 
 # BAD INPUT
@@ -109,8 +211,8 @@ def test_missing_and_garbled_files(tmp_path):
 
 
 def test_gain_table_errors(tmp_path):
-    text = edited("a0 = 100.0", 'table = "gain.json"\ncorner = "tt"')
-    path = write_case(tmp_path, text)
+    path = notch_design(tmp_path)
+    (tmp_path / "gain.json").unlink()
     with pytest.raises(InputError, match="missing"):
         prewarp.read_design(path)
     (tmp_path / "gain.json").write_text("{ not json")
@@ -119,10 +221,13 @@ def test_gain_table_errors(tmp_path):
     (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.7, "ss_cold": 0.0}}))
     with pytest.raises(InputError, match="ss_cold"):
         prewarp.read_design(path)
-    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"ss_cold": 49.0}}))
+    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"ss_cold": 49.0}, "cin_ff": {"ss_cold": 188.0},
+                                                    "cgd_ff": {"ss_cold": 5.2}}))
     with pytest.raises(InputError, match="gain.corner"):
         prewarp.read_design(path)
-    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.671, "ss_cold": 49.547}}))
+    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.671, "ss_cold": 49.547},
+                                                    "cin_ff": {"tt": 188.0, "ss_cold": 190.0},
+                                                    "cgd_ff": {"tt": 5.2, "ss_cold": 5.0}}))
     design = prewarp.read_design(path)
     assert design["gain"]["a0"] == pytest.approx(10 ** (49.671 / 20))
 

@@ -143,3 +143,53 @@ def test_state_cards_scale_the_steady_state_by_the_deck_amplitude():
     for node, per_volt in cards:
         assert 1.2 + amplitude * float(per_volt) == pytest.approx(expected[node], abs=1e-9)
     assert any(abs(float(per_volt)) > 1e-3 for _, per_volt in cards)
+
+
+# SOLVER SETTINGS
+
+DESIGN = {"gain": {"a0": 306.26}, "fs_hz": 8333.3333}
+
+
+def fake_solver_runs(monkeypatch, step=0.0, samples=True, log=True):
+    """ngspice stand-in: KLU runs read `step` high on their last sample and cost 4.6 s a period."""
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(transient.spice, "header", lambda *arguments: f".options {arguments[-1]}\n")
+
+    def run_timed(deck, folder):
+        folder = Path(folder)
+        klu = "klu" in deck
+        periods = int(re.search(r"\bperiods=(\d+)", (folder / "params.sp").read_text()).group(1))
+        if log:
+            solver = "KLU" if klu else "SPARSE 1.3"
+            (folder / "run.out").write_text(f"Using {solver} as Direct Linear Solver\n")
+        if samples:
+            tclk = 1 / DESIGN["fs_hz"]
+            last = 4 * periods - 1
+            rows = [f"{k * tclk / 4:.12e} {0.05 + (step if klu and k == last else 0.0):.12e}"
+                    for k in range(4 * periods + 1)]
+            (folder / "samples.txt").write_text("\n".join(rows) + "\n")
+        return "", (4.6 if klu else 1.4) * periods + 3.0
+
+    monkeypatch.setattr(transient.spice, "run_timed", run_timed)
+
+
+@pytest.mark.parametrize("step, met", [(0.999e-6, True), (1.001e-6, False)])
+def test_solver_difference_just_past_one_microvolt_misses(monkeypatch, tmp_path, step, met):
+    fake_solver_runs(monkeypatch, step)
+    report = transient.solver_comparison(json.loads(PLAN.read_text()), DESIGN, "unused", tmp_path)
+    assert report["met"] is met
+    assert report["largest_difference_v"] == pytest.approx(step, rel=1e-6)
+    cost = {row["setting"]: row["cpu_s_per_period"] for row in report["rows"]}
+    assert cost == pytest.approx({"klu_gear": 4.6, "sparse_trap": 1.4})
+
+
+def test_solver_run_without_samples_fails(monkeypatch, tmp_path):
+    fake_solver_runs(monkeypatch, samples=False)
+    with pytest.raises(InputError, match="no samples"):
+        transient.solver_comparison(json.loads(PLAN.read_text()), DESIGN, "unused", tmp_path)
+
+
+def test_solver_run_without_its_solver_line_fails(monkeypatch, tmp_path):
+    fake_solver_runs(monkeypatch, log=False)
+    with pytest.raises(InputError, match="KLU"):
+        transient.solver_comparison(json.loads(PLAN.read_text()), DESIGN, "unused", tmp_path)

@@ -73,6 +73,39 @@ def test_zmodel_matches_ngspice_at_gain_100(tmp_path):
     assert result["attenuation_db"] == pytest.approx(result["model_attenuation_db"], abs=1.0)
 
 
+@pytest.mark.parametrize("cgd_ff", [0.0, 5.0, 50.0])
+def test_zmodel_matches_ngspice_with_the_ota_capacitances(tmp_path, cgd_ff):
+    unit_ff = 206.58
+    cin, cgd = 149.75 / unit_ff, cgd_ff / unit_ff
+    result = vcvs.tone(PREWARPED, 100.0, FS, 50.0, 0.1, 100, tmp_path, bench=BENCH, cin=cin, cgd=cgd)
+    assert result["notch_hz"] == pytest.approx(result["model_notch_from_tone_hz"], rel=1e-4)
+    assert result["attenuation_db"] == pytest.approx(result["model_attenuation_db"], abs=1.0)
+    plain = zmodel.notch(zmodel.Response(zmodel.biquad_network(PREWARPED, 100.0, 100.0, cin=cin), FS))[0]
+    if cgd_ff == 50.0:
+        # the gate-drain capacitance pulls the notch down on the bench as in the model
+        assert result["notch_hz"] < plain - 0.5 and result["model_notch_hz"] < plain - 0.5
+
+
+@pytest.mark.parametrize("kind, c, k_sum, k_hold", [
+    ("nagaraj86", "C1", 2.0 / 26.277786, 1.0 / 26.277786),
+    ("ki89", "C2", (1.0 + 1.0095594) / 26.277786, None),
+])
+@pytest.mark.parametrize("cin, cgd", [(0.9, 0.0), (0.0, 0.0025), (0.9, 0.0025)])
+def test_first_order_ota_error_against_the_charge_model(kind, c, k_sum, k_hold, cin, cgd):
+    gain = 306.0
+    plain = zmodel.step_alpha_beta(kind, IDEAL, gain)[0]
+    loaded = zmodel.step_alpha_beta(kind, IDEAL, gain, cin=cin, cgd=cgd)[0]
+    predicted = zmodel.ota_alpha_error(kind, k_sum, k_hold, cin / IDEAL[c], cgd / IDEAL[c], gain)
+    assert loaded / plain - 1 == pytest.approx(predicted, rel=0.02)
+
+
+def test_ota_capacitances_must_not_be_negative():
+    with pytest.raises(InputError, match="cgd of v1"):
+        zmodel.biquad_network(IDEAL, 100.0, 100.0, cgd=-1e-3)
+    with pytest.raises(InputError, match="cin of v2"):
+        zmodel.integrator_network("ki89", IDEAL, 100.0, cin=float("nan"))
+
+
 def test_nagaraj_bench_has_the_circuit_alpha(tmp_path):
     result = vcvs.integrator("nagaraj86", 30.0, IDEAL, FS, 60, tmp_path, bench=BENCH)
     assert result["alpha"] == pytest.approx(result["alpha_model"], rel=1e-5)

@@ -26,8 +26,9 @@ def command_size(arguments):
     print(f"{arguments.view}: " + ", ".join(
         f"{name} {group['units']} x {group['w']:g}/{group['l']:g}" for name, group in view["groups"].items()))
     print("estimates: " + ", ".join(f"{key} {value:g}" for key, value in view["estimates"].items()))
-    print(f"{arguments.prewarp}: A0 {result['a0']:.2f}, " + ", ".join(
-        f"{name} {item['integrating']}p {item['closed']:.6f}" for name, item in result["integrators"].items()))
+    print(f"{arguments.prewarp}: A0 {result['a0']:.2f}, cin {result['ota']['cin']:.4f}, "
+          f"cgd {result['ota']['cgd']:.5f} units, " + ", ".join(
+              f"{name} {item['integrating']}p {item['ota']:.6f}" for name, item in result["integrators"].items()))
     print(f"{arguments.plan}: " + ", ".join(
         f"{name} {entry['units']}" + (f" + {entry['piece_um']:g} um" if entry["piece_um"] is not None else "")
         for name, entry in plan["capacitors"].items()))
@@ -47,16 +48,18 @@ def command_gain(arguments):
     table = gain.read(arguments.runs, arguments.config)
     gain.write(table, arguments.out)
     for corner, value in table["a0_db"].items():
-        print(f"{corner:10s} {value:8.3f} dB")
+        print(f"{corner:10s} {value:8.3f} dB  cin {table['cin_ff'][corner]:8.3f} fF  cgd {table['cgd_ff'][corner]:7.3f} fF")
     print(f"lowest: {table['lowest']}")
 
 
 def print_prewarp(design, result):
     print(f"A0 {result['a0']:.2f} ({design['gain']['corner'] or 'given'}), from {design['path']}")
-    print(f"{'integrator':10s} {'kind':10s} {'C2':>10s} {'exact':>10s} {'sympy':>10s} {'closed':>10s} {'first':>10s}")
+    print(f"OTA capacitances: cin {result['ota']['cin']:.4f} units, cgd {result['ota']['cgd']:.5f} units")
+    print(f"{'integrator':10s} {'kind':10s} {'C2':>10s} {'exact':>10s} {'sympy':>10s} {'closed':>10s} {'first':>10s} "
+          f"{'with OTA':>10s}")
     for name, item in result["integrators"].items():
         print(f"{name:10s} {item['kind']:10s} {item['c2']:10.6f} {item['exact']:10.6f} {item['exact_sympy']:10.6f} "
-              f"{item['closed']:10.6f} {item['first_order']:10.6f}")
+              f"{item['closed']:10.6f} {item['first_order']:10.6f} {item['ota']:10.6f}")
     print("errors at 50 Hz, A = A0 -+ 8 %: gain plain, gain prewarped, phase plain, phase prewarped, reduction")
     for name, item in result["integrators"].items():
         for label, figures in item["errors_at_50hz"].items():
@@ -66,11 +69,11 @@ def print_prewarp(design, result):
                   f"(z-model {item['zmodel_reduction'][label]:6.2f})")
     check = result.get("corner_check")
     if check:
-        print(f"corner check, 1/A - 1/A0(tt) at most {check['limit']}:")
+        print(f"corner check, z-model notch within {check['limit_percent']:g} % of 50 Hz:")
         for row in check["rows"]:
             flag = "FLAGGED" if row["flagged"] else "ok"
-            print(f"  {row['corner']:10s} A0 {row['a0']:8.2f}  1/A - 1/A0(tt) {row['excess']:+.6f}  "
-                  f"notch shift {row['notch_shift_percent']:+.4f} %  {flag}")
+            print(f"  {row['corner']:10s} A0 {row['a0']:8.2f}  cin {row['cin_ff']:7.2f} fF  cgd {row['cgd_ff']:5.2f} fF  "
+                  f"notch {row['notch_hz']:.4f} Hz ({row['shift_percent']:+.4f} %)  {flag}")
         print(f"  worst: {check['worst']}")
     model = result["zmodel"]
     print(f"z-model of the prewarped design at A0: notch {model['notch_hz']:.4f} Hz ({model['shift_percent']:+.4f} %), "
@@ -82,7 +85,7 @@ def paper_comparison(design, paper):
     """Our figures beside the rows of the paper's Table 1 and Table 2 (a comparison, not a pass mark)."""
     fs = design["fs_hz"]
     ideal = dict(design["capacitors"])
-    at_100 = prewarp.prewarp(dict(design, gain={"a0": 100.0, "corner": None, "table": {}}))
+    at_100 = prewarp.prewarp(dict(design, gain=prewarp.given_gain(100.0)))
     prewarped = prewarp.prewarped_values(design, at_100)
     rows = []
     for label, values, gain in [("in Fig. 3 (C1=C2)", ideal, 100.0)] + [
@@ -111,7 +114,9 @@ def prewarped(design):
             label: prewarp.zmodel_reduction(integrator, result["a0"], sign * 0.08 * result["a0"], omega_t)
             for label, sign in (("minus_8_percent", -1), ("plus_8_percent", 1))}
     values = prewarp.prewarped_values(design, result)
-    response = zmodel.Response(zmodel.biquad_network(values, result["a0"], result["a0"]), design["fs_hz"])
+    network = zmodel.biquad_network(values, result["a0"], result["a0"], cin=result["ota"]["cin"],
+                                    cgd=result["ota"]["cgd"])
+    response = zmodel.Response(network, design["fs_hz"])
     model = zmodel.figures(response, design["fs_hz"])
     model["pole_hz"], model["q"] = zmodel.pole_figures(response.poles(), design["fs_hz"])
     for frequency in (5, 500):
@@ -156,19 +161,33 @@ def command_tones(arguments):
     design = prewarp.read_design(arguments.design)
     plan = capplan.read_plan(arguments.plan)
     netlist = arguments.netlist
+    if arguments.one_pole and arguments.ota_netlist:
+        raise InputError("tones: --one-pole and --ota-netlist exclude each other")
     if arguments.one_pole:
         netlist = transient.with_one_pole_opamps(netlist, design["gain"]["a0"], arguments.runs)
-    transient.first_proof(plan, design, netlist, arguments.runs, arguments.periods)
+    if arguments.ota_netlist:
+        netlist = transient.with_extracted_ota(netlist, arguments.ota_netlist, arguments.runs)
+    capacitances = None
+    if arguments.ota_capacitances:
+        unit_ff = design["gain"]["capacitances"][design["gain"]["corner"]]["unit_ff"]
+        capacitances = tuple(value / unit_ff for value in arguments.ota_capacitances)
+    transient.first_proof(plan, design, netlist, arguments.runs, arguments.periods, capacitances=capacitances)
 
 
 def command_state(arguments):
     design = prewarp.read_design(arguments.design)
     values = capplan.realised_values(capplan.read_plan(arguments.plan))
-    text = transient.state_text(values, design["gain"]["a0"], design["fs_hz"], arguments.frequency)
+    gain = design["gain"]
+    text = transient.state_text(values, gain["a0"], design["fs_hz"], arguments.frequency, gain["cin"], gain["cgd"])
     path = Path(arguments.out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     print(f"{path}: steady state at {arguments.frequency:g} Hz, A0 {design['gain']['a0']:.2f}")
+
+
+def command_solver(arguments):
+    design = prewarp.read_design(arguments.design)
+    transient.solver_comparison(capplan.read_plan(arguments.plan), design, arguments.netlist, arguments.runs)
 
 
 def main(argv=None):
@@ -234,6 +253,16 @@ def main(argv=None):
             study.add_argument("--periods", type=int, default=transient.TONE_PERIODS)
             study.add_argument("--one-pole", action="store_true",
                                help="one-pole op-amps of the typical A0 in place of the OTAs")
+            study.add_argument("--ota-netlist", help="an extracted OTA cell in place of the schematic one")
+            study.add_argument("--ota-capacitances", type=float, nargs=2, metavar=("CIN_FF", "CGD_FF"),
+                               help="the OTA's capacitances for the z-model, in place of the design's")
+
+    solver = commands.add_parser("solver", help="the 50 Hz tone at tt under the old and the present solver settings")
+    solver.add_argument("--design", default="design/filter.toml")
+    solver.add_argument("--plan", default="design/plan.json")
+    solver.add_argument("--netlist", default="netlist/notch_filter.spice")
+    solver.add_argument("--runs", default="build/solver")
+    solver.set_defaults(run=command_solver)
 
     arguments = parser.parse_args(argv)
     try:

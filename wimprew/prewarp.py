@@ -10,9 +10,9 @@ from .inputs import Fields, load, read_json, write_json
 
 KINDS = ("nagaraj86", "ki89")
 
-# Notch shift per unit of 1/A in the first integrator, and the corner limit on 1/A - 1/A0(tt)
-NOTCH_SLOPE = 0.557
-CORNER_LIMIT = 0.00269
+NOTCH_HZ = 50.0
+NOTCH_LIMIT_PERCENT = 0.15      # the finite-gain and OTA line of the notch budget, at every corner
+BIQUAD = {"C1", "C2", "C3", "C4", "C5", "C6", "C7", "Ch1"}
 
 
 @dataclass(frozen=True)
@@ -87,36 +87,88 @@ def read_design(path):
 
 
 def read_gain(fields, folder):
-    """A0 as one value, or the A0 table of the ota bench with the corner to prewarp at."""
+    """A0 as one value, or the gain table of the ota bench with the corner to prewarp at.
+
+    The table also holds the OTA's input and gate-drain capacitances per corner, which are turned
+    into units of the MiM unit at that corner's res and cap, as the corners file gives them.
+    """
     if "a0" in fields.data:
         a0 = fields.number("a0")
         if not a0 > 1.0:
             raise InputError(f"gain.a0: must be above 1, not {a0:g}")
-        return {"a0": a0, "corner": None, "table": {}}
+        return given_gain(a0)
     if "table" not in fields.data:
         raise InputError("gain: needs a0 or table")
     table_path = folder / fields.text("table")
     corner = fields.text("corner")
-    table = read_table(table_path)
+    table, capacitances_ff = read_table(table_path)
     if corner not in table:
         raise InputError(f"gain.corner: {corner!r} is not in {table_path}")
-    return {"a0": table[corner], "corner": corner, "table": table}
+    units = unit_capacitances(folder / fields.text("corners"), table)
+    capacitances = {name: {"cin": cin / units[name], "cgd": cgd / units[name], "cin_ff": cin, "cgd_ff": cgd,
+                           "unit_ff": units[name]}
+                    for name, (cin, cgd) in capacitances_ff.items()}
+    return {"a0": table[corner], "corner": corner, "table": table, "cin": capacitances[corner]["cin"],
+            "cgd": capacitances[corner]["cgd"], "capacitances": capacitances}
+
+
+def given_gain(a0):
+    """One A0 and no OTA capacitances, as for the paper's worked example."""
+    return {"a0": a0, "corner": None, "table": {}, "cin": 0.0, "cgd": 0.0, "capacitances": {}}
 
 
 def read_table(path):
-    """A0 per corner (as a plain gain) from the view that `wimprew gain` writes."""
+    """A0 per corner (as a plain gain) and the OTA's capacitances (fF), from the view of `wimprew gain`."""
     data = read_json(path, "gain.table")
     values = data.get("a0_db") if isinstance(data, dict) else None
     if not isinstance(values, dict) or not values:
         raise InputError(f"gain.table: {path} has no a0_db table")
     table = {}
     for corner, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise InputError(f"gain.table: {path}: corner {corner}: {value!r} is not a number")
         if value <= 0.0:
             raise InputError(f"gain.table: {path}: corner {corner}: A0 of {value:g} dB is not above a gain of 1")
         table[corner] = 10 ** (value / 20)
-    return table
+    found = {}
+    for key in ("cin_ff", "cgd_ff"):
+        entries = data.get(key)
+        if not isinstance(entries, dict):
+            raise InputError(f"gain.table: {path} has no {key} table")
+        for corner in table:
+            value = entries.get(corner)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"gain.table: {path}: {key}: corner {corner}: {value!r} is not a number")
+            if value < 0.0:
+                raise InputError(f"gain.table: {path}: {key}: corner {corner}: {value:g} fF is negative")
+        found[key] = entries
+    return table, {corner: (float(found["cin_ff"][corner]), float(found["cgd_ff"][corner])) for corner in table}
+
+
+def unit_capacitances(corners_path, table):
+    """fF of one MiM unit at each corner of the table, from the corner's res and cap."""
+    from . import capplan
+    corners = {}
+    for entry in load(corners_path).get("corner", []):
+        if isinstance(entry, dict) and "name" in entry:
+            corners[entry["name"]] = entry
+    nominal, passive = None, None
+    units = {}
+    for corner in table:
+        if corner not in corners:
+            raise InputError(f"gain.corners: {corners_path} has no corner {corner!r}")
+        res, cap = corners[corner].get("res"), corners[corner].get("cap")
+        if cap is None:
+            nominal = nominal or capplan.nominal_parameters()
+            parameters = nominal
+        else:
+            passive = passive or capplan.corner_parameters()
+            name = f"res_{res}__cap_{cap}"
+            if name not in passive:
+                raise InputError(f"gain.corners: corner {corner}: the kit has no {name} parameters")
+            parameters = passive[name]
+        units[corner] = capplan.capacitance(capplan.UNIT_UM, capplan.UNIT_UM, parameters)
+    return units
 
 
 # PREWARPED C2
@@ -208,19 +260,65 @@ def reduction(integrator, a0, delta, omega_t):
 
 # CORNER CHECK
 
-def corner_check(table, typical="tt"):
-    """Predicted notch shift per corner; flags 1/A - 1/A0(tt) above the limit."""
+def corner_check(values, gain, fs_hz, typical="tt"):
+    """The z-model notch at every corner, each with its own A0 and OTA capacitances; flags a notch
+    more than NOTCH_LIMIT_PERCENT from 50 Hz."""
+    from . import zmodel
+    table, capacitances = gain["table"], gain["capacitances"]
     if typical not in table:
         raise InputError(f"gain.table: no {typical!r} corner to compare against")
-    reference = 1 / table[typical]
     rows = []
     for corner, a in table.items():
-        excess = 1 / a - reference
-        rows.append({"corner": corner, "a0": a, "excess": excess,
-                     "notch_shift_percent": -100 * NOTCH_SLOPE * excess,
-                     "flagged": excess > CORNER_LIMIT})
-    worst = max(rows, key=lambda row: row["excess"])
-    return {"rows": rows, "worst": worst["corner"], "limit": CORNER_LIMIT}
+        if corner not in capacitances:
+            raise InputError(f"gain.table: corner {corner} has no OTA capacitances")
+        parts = capacitances[corner]
+        response = zmodel.Response(zmodel.biquad_network(values, a, a, cin=parts["cin"], cgd=parts["cgd"]), fs_hz)
+        frequency = float(zmodel.notch(response)[0])
+        shift = 100 * (frequency / NOTCH_HZ - 1)
+        rows.append({"corner": corner, "a0": a, "cin_ff": parts["cin_ff"], "cgd_ff": parts["cgd_ff"],
+                     "notch_hz": frequency, "shift_percent": shift, "flagged": abs(shift) > NOTCH_LIMIT_PERCENT})
+    worst = max(rows, key=lambda row: abs(row["shift_percent"]))
+    return {"rows": rows, "worst": worst["corner"], "limit_percent": NOTCH_LIMIT_PERCENT}
+
+
+# PREWARP FOR THE OTA'S CAPACITANCES
+
+def biquad_figures(values, gain, fs_hz, cin=0.0, cgd=0.0):
+    """Notch and pole frequency of the biquad's z-model."""
+    from . import zmodel
+    response = zmodel.Response(zmodel.biquad_network(values, gain, gain, cin=cin, cgd=cgd), fs_hz)
+    return numpy.array([zmodel.notch(response, 45.0, 55.0)[0], zmodel.pole_figures(response.poles(), fs_hz)[0]])
+
+
+def ota_prewarp(design, closed_values, a0, cin, cgd, iterations=20):
+    """C1 and C2 that give the biquad with the OTA's capacitances the notch and pole frequencies that
+    the closed forms give without them. With no capacitance the closed forms stand as they are."""
+    if cin == 0.0 and cgd == 0.0:
+        return closed_values["C1"], closed_values["C2"]
+    missing = BIQUAD - set(closed_values)
+    if missing:
+        raise InputError(f"gain: OTA capacitances need the notch biquad's capacitors, {', '.join(sorted(missing))} "
+                         "missing")
+    fs_hz = design["fs_hz"]
+    target = biquad_figures(closed_values, a0, fs_hz)
+    guess = numpy.array([closed_values["C1"], closed_values["C2"]])
+
+    def miss(point):
+        values = dict(closed_values, C1=point[0], C2=point[1])
+        return biquad_figures(values, a0, fs_hz, cin, cgd) - target
+
+    for _ in range(iterations):
+        error = miss(guess)
+        if numpy.all(abs(error) < 1e-9 * target):
+            return float(guess[0]), float(guess[1])
+        jacobian = numpy.empty((2, 2))
+        for column in range(2):
+            step = numpy.zeros(2)
+            step[column] = 1e-6 * guess[column]
+            jacobian[:, column] = (miss(guess + step) - error) / step[column]
+        guess = guess - numpy.linalg.solve(jacobian, error)
+    raise InputError(f"gain: the prewarp for cin {cin:g} and cgd {cgd:g} units did not converge "
+                     f"in {iterations} steps")
 
 
 # WHOLE DESIGN
@@ -247,13 +345,23 @@ def prewarp(design):
                                for label, delta in (("minus_8_percent", -0.08 * a0),
                                                     ("plus_8_percent", 0.08 * a0))},
         }
+    closed_values = prewarped_values(design, result, "closed")
+    cin, cgd = design["gain"]["cin"], design["gain"]["cgd"]
+    first, second = ota_prewarp(design, closed_values, a0, cin, cgd)
+    for integrator in design["integrators"]:
+        chosen = {"C1": first, "C2": second}.get(integrator.integrating, closed_values[integrator.integrating])
+        result["integrators"][integrator.name]["ota"] = chosen
+    result["ota"] = {"cin": cin, "cgd": cgd}
     if design["gain"]["table"]:
-        result["corner_check"] = corner_check(design["gain"]["table"], design["gain"]["corner"])
+        result["corner_check"] = corner_check(prewarped_values(design, result), design["gain"], design["fs_hz"],
+                                              design["gain"]["corner"])
     return result
 
 
-def prewarped_values(design, result, form="closed"):
-    """The ideal capacitor set with every integrating capacitor (and a Ki-89 holding one) prewarped."""
+def prewarped_values(design, result, form="ota"):
+    """The ideal capacitor set with every integrating capacitor (and a Ki-89 holding one) prewarped.
+
+    "ota" takes the OTA's capacitances into account, "closed" is the paper's closed form alone."""
     values = dict(design["capacitors"])
     for integrator in design["integrators"]:
         values[integrator.integrating] = result["integrators"][integrator.name][form]

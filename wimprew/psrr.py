@@ -86,8 +86,9 @@ def figures(plus, minus, settings, poles):
 def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
     design = prewarp.read_design(design_path)
     values = capplan.realised_values(capplan.read_plan(plan_path))
-    gain = design["gain"]["a0"]
-    return zmodel.Response(zmodel.biquad_network(values, gain, gain), design["fs_hz"]).poles()
+    gain = design["gain"]
+    network = zmodel.biquad_network(values, gain["a0"], gain["a0"], cin=gain["cin"], cgd=gain["cgd"])
+    return zmodel.Response(network, design["fs_hz"]).poles()
 
 
 def measure(folder, poles):

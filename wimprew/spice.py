@@ -19,9 +19,10 @@ PASSIVE = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "l
 GLOBALS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1,
            "mismatch_factor": 1}
 MODELS = ("global", "fet", "bjt", "diodes", "resistors", "capacitors")
+OPTIONS = "method=trap"     # solver of every study, Sparse 1.3 as in sign-off
 
 
-def header(kit_name, process, temp, vdd=None, res=None, cap=None):
+def header(kit_name, process, temp, vdd=None, res=None, cap=None, options=OPTIONS):
     """Model set of one corner, built from the kit's parts as signoff builds it."""
     if process not in kit(kit_name)["processes"]:
         raise InputError(f"process: {process!r} is not a corner of kit {kit_name}")
@@ -43,7 +44,7 @@ def header(kit_name, process, temp, vdd=None, res=None, cap=None):
         if not path.is_file():
             raise InputError(f"kit: {kit_name} has no {include}")
         lines.append(f".include {path}")
-    lines += [f".temp {temp}", ".option klu"]
+    lines += [f".temp {temp}", f".options {options}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"

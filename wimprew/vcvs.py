@@ -167,9 +167,10 @@ def input_phasor(amplitude, frequency_hz, fs_hz):
     return amplitude * cmath.exp(1j * (omega * shift - math.pi / 2))
 
 
-def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=INTEGRATE, bench=BENCH):
+def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=INTEGRATE, bench=BENCH,
+         cin=0.0, cgd=0.0):
     """A direct tone from the z-model's steady state; H at that frequency from the sampled vout."""
-    network = zmodel.biquad_network(values, gain, gain, v2_read)
+    network = zmodel.biquad_network(values, gain, gain, v2_read, cin, cgd)
     model = zmodel.Response(network, fs_hz)
     phasor = input_phasor(amplitude, frequency_hz, fs_hz)
     back = cmath.exp(-2j * math.pi * frequency_hz / fs_hz)
@@ -182,7 +183,7 @@ def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=
     params = {"fs": fs_hz, "amplitude": amplitude, "frequency": frequency_hz, "phase_deg": 0.0,
               "periods": periods, "gain1": gain, "gain2": gain, "c1": values["C1"], "c2": values["C2"],
               "c3": values["C3"], "c4": values["C4"], "c5": values["C5"], "c6": values["C6"],
-              "c7": values["C7"], "ch1": values["Ch1"]}
+              "c7": values["C7"], "ch1": values["Ch1"], "cin": cin, "cgd": cgd}
     edit = late_reading if v2_read == HOLD else None
     table = run("biquad.sp", params, folder, initial, bench=bench, edit=edit)
     period = 1 / fs_hz
@@ -197,6 +198,8 @@ def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=
         "model_attenuation_db": -zmodel.decibels(predicted),
         "notch_hz": frequency_hz - (measured / derivative).real,
         "model_notch_hz": zmodel.notch(model)[0],
+        # the same one-tone estimate on the model, which a notch far from the tone needs
+        "model_notch_from_tone_hz": frequency_hz - (predicted / derivative).real,
     }
 
 
@@ -226,10 +229,11 @@ GAINS = (30.0, 100.0, 1000.0)
 TONE_GAIN = 100.0
 TONE_PERIODS = 100
 TONE_AMPLITUDE = 0.1
+GATE_DRAIN_FF = (0.0, 5.0, 50.0)
 
 
-def _figures(values, gain, fs_hz, v2_read=INTEGRATE, delay=0.5):
-    response = zmodel.Response(zmodel.biquad_network(values, gain, gain, v2_read), fs_hz, delay=delay)
+def _figures(values, gain, fs_hz, v2_read=INTEGRATE, delay=0.5, cin=0.0, cgd=0.0):
+    response = zmodel.Response(zmodel.biquad_network(values, gain, gain, v2_read, cin, cgd), fs_hz, delay=delay)
     figures = zmodel.figures(response, fs_hz)
     figures["pole_hz"], figures["q"] = zmodel.pole_figures(response.poles(), fs_hz)
     figures["gain_500hz_db"] = zmodel.decibels(response(500.0))
@@ -257,7 +261,7 @@ def study(design_path, runs, periods):
                   f"{result['alpha_network']:10.7f} {result['alpha_copied']:10.7f} {1 - result['beta']:10.3e} "
                   f"{1 - result['beta_network']:10.3e} {1 - result['beta_copied']:10.3e}")
 
-    at_100 = prewarp.prewarp(dict(design, gain={"a0": TONE_GAIN, "corner": None, "table": {}}))
+    at_100 = prewarp.prewarp(dict(design, gain=prewarp.given_gain(TONE_GAIN)))
     prewarped = prewarp.prewarped_values(design, at_100)
     print(f"biquad at VCVS gain {TONE_GAIN:g}: direct {TONE_AMPLITUDE * 1e3:g} mV 50 Hz tone, {TONE_PERIODS} periods")
     for label, values, v2_read in (("prewarped", prewarped, INTEGRATE), ("ideal values", ideal, INTEGRATE),
@@ -269,23 +273,40 @@ def study(design_path, runs, periods):
         print(f"  {label:30s} notch {result['notch_hz']:.5f} Hz (z-model {result['model_notch_hz']:.5f}), "
               f"{result['attenuation_db']:.2f} dB at 50 Hz (z-model {result['model_attenuation_db']:.2f})")
 
+    parts = design["gain"]["capacitances"].get(design["gain"]["corner"])
+    if parts:
+        print(f"biquad at VCVS gain {TONE_GAIN:g} with the OTA's input capacitance ({parts['cin_ff']:.1f} fF) "
+              "and a gate-drain capacitance")
+        report["ota_tones"] = []
+        for cgd_ff in GATE_DRAIN_FF:
+            folder = runs / f"tone_cgd_{cgd_ff:g}ff"
+            result = tone(prewarped, TONE_GAIN, fs_hz, 50.0, TONE_AMPLITUDE, TONE_PERIODS, folder,
+                          cin=parts["cin"], cgd=cgd_ff / parts["unit_ff"])
+            result["cgd_ff"] = cgd_ff
+            report["ota_tones"].append(result)
+            print(f"  cgd {cgd_ff:4g} fF  notch from the 50 Hz tone {result['notch_hz']:.5f} Hz "
+                  f"(z-model {result['model_notch_from_tone_hz']:.5f}, true z-model notch {result['model_notch_hz']:.5f}), "
+                  f"{result['attenuation_db']:.2f} dB at 50 Hz (z-model {result['model_attenuation_db']:.2f})")
+
     typical = prewarp.prewarp(design)
     values = prewarp.prewarped_values(design, typical)
     gain = typical["a0"]
+    ota = typical["ota"]
     cases = {
         "design": (values, INTEGRATE),
         "v2 read in phase 2": (values, HOLD),
         "one unit off C1": (dict(values, C1=values["C1"] - 1.0), INTEGRATE),
         "one unit off C2": (dict(values, C2=values["C2"] - 1.0), INTEGRATE),
     }
-    print(f"predictions, z-model at A0 = {gain:.1f}, prewarped there")
+    print(f"predictions, z-model at A0 = {gain:.1f} with cin {ota['cin']:.4f} and cgd {ota['cgd']:.5f} units, "
+          "prewarped there")
     for label, (case, v2_read) in cases.items():
-        figures = _figures(case, gain, fs_hz, v2_read)
+        figures = _figures(case, gain, fs_hz, v2_read, cin=ota["cin"], cgd=ota["cgd"])
         report["predictions"][label] = figures
         print(f"  {label:20s} notch {figures['notch_hz']:.4f} Hz ({figures['shift_percent']:+.3f} %), "
               f"{-figures['gain_50hz_db']:.2f} dB at 50 Hz, poles {figures['pole_hz']:.3f} Hz Q {figures['q']:.4f}, "
               f"{figures['gain_500hz_db']:+.3f} dB at 500 Hz")
-    stepped = _figures(values, gain, fs_hz, delay=1.0)
+    stepped = _figures(values, gain, fs_hz, delay=1.0, cin=ota["cin"], cgd=ota["cgd"])
     report["predictions"]["vin stepped at the start of phase 2"] = stepped
     print(f"  vin stepped at the start of phase 2: {-stepped['gain_50hz_db']:.2f} dB at 50 Hz "
           f"against {-report['predictions']['design']['gain_50hz_db']:.2f} dB for a continuous tone")

@@ -35,6 +35,22 @@ def ki_alpha_beta(k_sum, gain):
     return alpha, beta
 
 
+def ota_alpha_error(kind, k_sum, k_hold, cin, cgd, gain):
+    """First-order change of alpha from the op-amp's input and gate-drain capacitances.
+
+    cin, cgd, k_sum (the switched inputs) and k_hold are relative to the integrating capacitor.
+    The gate-drain term does not fall with the gain, and in the Nagaraj-86 integrator it grows
+    with the inputs over the small holding capacitor.
+    """
+    if kind == "nagaraj86":
+        factor = 2 + k_sum / k_hold
+    elif kind == "ki89":
+        factor = 2 + k_sum
+    else:
+        raise InputError(f"integrator: unknown kind {kind!r}")
+    return -factor * (cgd + cin / gain)
+
+
 # SWITCHED-CAPACITOR NETWORK
 
 class Network:
@@ -131,16 +147,30 @@ class Network:
 
 # THE BIQUAD
 
-def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE):
+def ota_capacitances(network, node_in, node_out, cin=0.0, cgd=0.0):
+    """The op-amp's input capacitance to vcm and its gate-drain capacitance, in units, in both phases."""
+    for name, value in (("cin", cin), ("cgd", cgd)):
+        if not (value >= 0.0 and math.isfinite(value)):
+            raise InputError(f"{name} of {node_out}: must be 0 or above, not {value!r}")
+    if cin:
+        network.capacitor(f"Cin_{node_out}", cin, (node_in, "g"), (node_in, "g"))
+    if cgd:
+        network.capacitor(f"Cgd_{node_out}", cgd, (node_out, node_in), (node_out, node_in))
+
+
+def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, cgd=0.0):
     """The notch biquad: Nagaraj-86 (v1) with C5, C6; Ki-89 (v2) with C3, C4 and an unswitched C7.
 
     values holds C1 to C7 and Ch1 as drawn (prewarped where the design is); Ch2 equals C2.
-    v2_read=HOLD makes C4 and C5 take v2 at the end of phase 2, half a period late.
+    v2_read=HOLD makes C4 and C5 take v2 at the end of phase 2, half a period late. cin and cgd
+    are each OTA's input and gate-drain capacitances, in units.
     """
     network = Network()
     network.source("vin")
     network.amplifier("x1", "v1", gain_first)
     network.amplifier("x2", "v2", gain_second)
+    ota_capacitances(network, "x1", "v1", cin, cgd)
+    ota_capacitances(network, "x2", "v2", cin, cgd)
     c = values
     # first integrator: summing node s1 joins x1 in phase 2
     network.capacitor("C1", c["C1"], ("s1", "v1"), ("x1", "v1"))
@@ -162,13 +192,14 @@ def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE):
     return network
 
 
-def integrator_network(kind, values, gain, unswitched=True):
+def integrator_network(kind, values, gain, unswitched=True, cin=0.0, cgd=0.0):
     """One integrator alone as its bench has it: the driven input and the others at vcm."""
     network = Network()
     network.source("vin")
     c = values
     if kind == "nagaraj86":
         network.amplifier("x1", "v1", gain)
+        ota_capacitances(network, "x1", "v1", cin, cgd)
         network.capacitor("C1", c["C1"], ("s1", "v1"), ("x1", "v1"))
         network.capacitor("Ch1", c["Ch1"], ("x1", "s1"), ("x1", "g"))
         network.capacitor("C6", c["C6"], ("vin", "s1"), ("g", "g"))
@@ -176,6 +207,7 @@ def integrator_network(kind, values, gain, unswitched=True):
         return network, "v1", HOLD, c["C6"] / c["C1"], -1.0
     if kind == "ki89":
         network.amplifier("x2", "v2", gain)
+        ota_capacitances(network, "x2", "v2", cin, cgd)
         network.capacitor("C2", c["C2"], ("s2", "v2"), ("x2", "v2"))
         network.capacitor("Ch2", c["C2"], ("x2", "s2"), ("x2", "g"))
         network.capacitor("C3", c["C3"], ("g", "s2"), ("vin", "g"))
@@ -186,9 +218,9 @@ def integrator_network(kind, values, gain, unswitched=True):
     raise InputError(f"integrator: unknown kind {kind!r}")
 
 
-def step_alpha_beta(kind, values, gain, unswitched=True, periods=60):
+def step_alpha_beta(kind, values, gain, unswitched=True, periods=60, cin=0.0, cgd=0.0):
     """alpha and beta of one integrator from its exact charge model, read as the bench reads them."""
-    network, output, phase, k_input, sign = integrator_network(kind, values, gain, unswitched)
+    network, output, phase, k_input, sign = integrator_network(kind, values, gain, unswitched, cin, cgd)
     (q_integrate, u_integrate, node_integrate), (q_hold, u_hold, node_hold) = network.maps()
     charges = numpy.zeros(len(network.capacitors))
     samples = []

@@ -51,7 +51,7 @@ chold2 h2 vcm 1n
 
 .ic v(x2)=1.2 v(s2)=1.2 v(hp2)=1.2 v(a3)=1.2 v(b3)=1.2 v(a4)=1.2 v(b4)=1.2 v(v2)=1.2 v(h2)=1.2
 * Tighter tolerances stop the run at a clock-generator edge.
-.option reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear interp
+.option reltol=1e-5 abstol=1e-12 vntol=1e-7 interp
 .tran {tclk/4} {periods*tclk} 0 {tclk/100}
 
 .control

@@ -50,7 +50,7 @@ chold1 h1 vcm 1n
 
 .ic v(x1)=1.2 v(s1)=1.2 v(hp1)=1.2 v(a6)=1.2 v(b6)=1.2 v(a5)=1.2 v(b5)=1.2 v(v1)=1.2 v(h1)=1.2
 * Tighter tolerances stop the run at a clock-generator edge.
-.option reltol=1e-5 abstol=1e-12 vntol=1e-7 method=gear interp
+.option reltol=1e-5 abstol=1e-12 vntol=1e-7 interp
 .tran {tclk/4} {periods*tclk} 0 {tclk/100}
 
 .control

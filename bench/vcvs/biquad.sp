@@ -13,7 +13,9 @@ vin vin 0 sin(0 {amplitude} {frequency} 0 0 {phase_deg})
 * FIRST INTEGRATOR, NAGARAJ-86, OUTPUT READ AT THE END OF PHASE 2
 e1 v1 0 0 x1 {gain1}
 * The op-amp input needs a capacitance of its own: without it the solver stalls when phase 1 ends.
-cin1 x1 0 0.1f
+* cin and cgd are the OTA's input and gate-drain capacitances, in units.
+cin1 x1 0 {cin*1p+0.1f}
+cgd1 v1 x1 {cgd*1p}
 c1 s1 v1 {c1*1p}
 a_sx1 %v(phi2) %gd(s1 x1) swi
 ch1 x1 hp1 {ch1*1p}
@@ -33,7 +35,9 @@ a_5bh %v(phi2) %gd(b5 0) swi
 * SECOND INTEGRATOR, KI-89, HOLDING CAPACITOR EQUAL TO C2, OUTPUT READ AT THE END OF PHASE 1
 e2 v2 0 0 x2 {gain2}
 * The op-amp input needs a capacitance of its own: without it the solver stalls when phase 1 ends.
-cin2 x2 0 0.1f
+* cin and cgd are the OTA's input and gate-drain capacitances, in units.
+cin2 x2 0 {cin*1p+0.1f}
+cgd2 v2 x2 {cgd*1p}
 c2 s2 v2 {c2*1p}
 a_sx2 %v(phi2) %gd(s2 x2) swi
 ch2 x2 hp2 {c2*1p}

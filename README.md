@@ -26,9 +26,9 @@ Two commands, from the repository root:
     pip install -e '.[test]' && make          # size, build every netlist and layout, signoff run on every configuration
     pip install -e '.[test]' && make test     # the tests
 
-`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady state for the PSRR bench, by `wimprew state`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (doc/crosscheck.rst). `make gain` writes the A0 table (design/ota_gain.json) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and prints the corner check and the z-model figures; with `PAPER=` naming the FGI paper's copied text it also prints the paper's Table 1 and Table 2 beside ours. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady state for the PSRR bench, by `wimprew state`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (doc/crosscheck.rst). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures; with `PAPER=` naming the FGI paper's copied text it also prints the paper's Table 1 and Table 2 beside ours. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
 
-The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones) and `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. doc/benches.rst gives their figures.
+The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. doc/benches.rst gives their figures.
 
 ## Layout of the repository
 
