@@ -28,14 +28,14 @@ def corners(limits=LIMITS):
     return result
 
 
-def corner_header(corner):
+def corner_header(corner, options=spice.OPTIONS):
     return spice.header("sky130", corner["process"], corner["temp"], corner["vdd"], corner["res"],
-                        corner["cap"])
+                        corner["cap"], options)
 
 
-def deck(bench_file, corner, netlist):
+def deck(bench_file, corner, netlist, options=spice.OPTIONS):
     title, _, body = Path(bench_file).read_text().partition("\n")
-    return f"{title}\n" + corner_header(corner) + f".include {Path(netlist).resolve()}\n" + body
+    return f"{title}\n" + corner_header(corner, options) + f".include {Path(netlist).resolve()}\n" + body
 
 
 def step_run(kind, corner, values, unit_ff, amplitude, folder, netlist, periods=PERIODS, bench=BENCH):

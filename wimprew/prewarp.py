@@ -148,16 +148,14 @@ def read_table(path):
 def unit_capacitances(corners_path, table):
     """fF of one MiM unit at each corner of the table, from the corner's res and cap."""
     from . import capplan
-    corners = {}
-    for entry in load(corners_path).get("corner", []):
-        if isinstance(entry, dict) and "name" in entry:
-            corners[entry["name"]] = entry
+    from .charge import corners as read_corners
+    corners = read_corners(corners_path)
     nominal, passive = None, None
     units = {}
     for corner in table:
         if corner not in corners:
             raise InputError(f"gain.corners: {corners_path} has no corner {corner!r}")
-        res, cap = corners[corner].get("res"), corners[corner].get("cap")
+        res, cap = corners[corner]["res"], corners[corner]["cap"]
         if cap is None:
             nominal = nominal or capplan.nominal_parameters()
             parameters = nominal

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import InputError, capplan, spice, vcvs, zmodel
+from . import InputError, capplan, charge, spice, vcvs, zmodel
 from .charge import LIMITS, corners
 from .inputs import write_json
 
@@ -43,10 +43,7 @@ def run(corner_name, params, folder, netlist, initial=None, reltol=1e-4, bench=B
     vcvs.write_params(folder, params, initial)
     with open(folder / "params.sp", "a") as handle:
         handle.write(f".option reltol={reltol!r}\n" + supplies(params.get("ripple", 0.0)))
-    title, _, body = Path(bench).read_text().partition("\n")
-    header = spice.header("sky130", corner["process"], corner["temp"], corner["vdd"], corner["res"],
-                          corner["cap"], options)
-    deck = f"{title}\n{header}.include {Path(netlist).resolve()}\n{body}"
+    deck = charge.deck(bench, corner, netlist, options)
     samples = folder / "samples.txt"
     samples.unlink(missing_ok=True)
     _, seconds = spice.run_timed(deck, folder)
