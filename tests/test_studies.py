@@ -193,3 +193,12 @@ def test_solver_run_without_its_solver_line_fails(monkeypatch, tmp_path):
     fake_solver_runs(monkeypatch, log=False)
     with pytest.raises(InputError, match="KLU"):
         transient.solver_comparison(json.loads(PLAN.read_text()), DESIGN, "unused", tmp_path)
+
+
+def test_tone_capacitances_need_a_gain_table(tmp_path, capsys):
+    from wimprew import cli
+    design = ROOT / "tests" / "cases" / "prewarp" / "worked_example.toml"
+    code = cli.main(["tones", "--design", str(design), "--ota-capacitances", "150", "8",
+                     "--runs", str(tmp_path)])
+    assert code == 1
+    assert "needs a gain table" in capsys.readouterr().err

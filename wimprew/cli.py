@@ -169,7 +169,10 @@ def command_tones(arguments):
         netlist = transient.with_extracted_ota(netlist, arguments.ota_netlist, arguments.runs)
     capacitances = None
     if arguments.ota_capacitances:
-        unit_ff = design["gain"]["capacitances"][design["gain"]["corner"]]["unit_ff"]
+        parts = design["gain"]["capacitances"].get(design["gain"]["corner"])
+        if not parts:
+            raise InputError("tones: --ota-capacitances needs a gain table, for the MiM unit of its corner")
+        unit_ff = parts["unit_ff"]
         capacitances = tuple(value / unit_ff for value in arguments.ota_capacitances)
     transient.first_proof(plan, design, netlist, arguments.runs, arguments.periods, capacitances=capacitances)
 
