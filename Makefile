@@ -1,7 +1,8 @@
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set lvs_netlist 1; set top_subckt 1; set undo_type memory'
+XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
+XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
 .PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells clean
@@ -29,7 +30,7 @@ vcvs:
 	$(PYTHON) -m wimprew.cli vcvs
 
 # NETLISTS
-netlist: netlist/ota.spice netlist/notch_filter.spice
+netlist: netlist/ota.spice netlist/notch_filter.spice netlist/notch_filter_tb.spice
 
 netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	mkdir -p netlist build/xschem_home/.xschem
@@ -37,6 +38,13 @@ netlist/%.spice: xschem/%.sch xschem/*.sym xschem/xschemrc
 	grep -q '^.subckt $* ' $@
 
 netlist/notch_filter.spice: xschem/*.sch
+
+# The testbench is netlisted as a top level for ngspice, because lvs_netlist would wrap it in a .subckt.
+netlist/notch_filter_tb.spice: XSCHEM_NETLIST := set lvs_netlist 0; set top_subckt 0
+netlist/notch_filter_tb.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
+	mkdir -p netlist build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home $(XSCHEM) -o netlist -N notch_filter_tb.spice xschem/notch_filter_tb.sch
+	grep -q '^xdut .* notch_filter$$' $@ && grep -qx '.end' $@ || { rm -f $@; exit 1; }
 
 # BENCH INPUTS
 # The z-model's steady state for the 1 kHz tone of the psrr bench, from the committed plan
@@ -54,8 +62,21 @@ build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/ota.py
 	$(KLAYOUT_PYTHON) layout/ota.py design/ota.json build/layout/devices build/layout/ota.gds
 
 # SIGN-OFF
+# Each run's output is kept in build/signoff_<name>.txt, and its last line is repeated at the end.
 signoff: netlist benches layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/signoff_$$name.failed; \
+		{ signoff run $$config || touch build/signoff_$$name.failed; } | tee build/signoff_$$name.txt; \
+		if [ -f build/signoff_$$name.failed ]; then status=1; fi; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		verdict=$$(tail -n 1 build/signoff_$$name.txt | grep -o '^SIGNOFF [A-Z]*'); \
+		if [ -n "$$verdict" ]; then echo "$$name: $$verdict"; else echo "$$name: no verdict"; status=1; fi; \
+	done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q

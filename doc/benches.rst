@@ -177,7 +177,7 @@ A first set of tone runs hung the 1 nF hold capacitor directly on vout and read 
 The tt tone with the OTA's capacitances in the prewarp
 -----------------------------------------------------
 
-The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by four times Cgd/C1 (doc/zmodel.rst). The plan is now prewarped for the OTA's A0 and both of its capacitances as the extracted OTA shows them (149.75 and 8.235 fF at tt), which gives C1 = 25.996418 and C2 = 26.046168 units. The filter's schematic carries the schematic OTA, whose overlap lacks the 2.9 fF of wiring between vinn and vout that the OTA's layout adds (5.36 fF, doc/ota.rst). We therefore ran the tone study twice on the renewed plan, once with the schematic netlist as it is and once with the OTA's extracted cell from its last sign-off run in place of the schematic OTA. Each run compares with the z-model at the capacitances of its own OTA.
+The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by four times Cgd/C1 ("Z-model and the FGI integrators", The OTA's capacitances). The plan is prewarped for the OTA's A0 and both of its capacitances as the extracted OTA shows them, which gives the C1 and C2 of "Z-model and the FGI integrators" (Prewarp at the OTA's gain and capacitances). The filter's schematic carries the schematic OTA, whose overlap lacks the wiring between vinn and vout that the OTA's layout adds ("OTA", Results). We therefore ran the tone study twice on the renewed plan, once with the schematic netlist as it is and once with the OTA's extracted cell from its last sign-off run in place of the schematic OTA. Each run compares with the z-model at the capacitances of its own OTA.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +196,7 @@ The gate-drain overlap of the OTA's inverting input pair couples each integrator
      - 50.0546
      - 51.12
 
-With the OTA as it will be placed, the notch at tt lies 0.009 % below 50 Hz, within the 0.1 % asked of this study, and each run lands within 0.008 % of its z-model. The schematic netlist misses by +0.118 % only because its OTA lacks the layout's overlap, as its own z-model predicts. The 50 Hz depth of the extracted run is 60.3 dB against 68.8 dB in the z-model, which does not hold the switches. We have not split that difference further. The gains at 49.5 and 50.5 Hz agree with the z-model within 0.1 dB. Each tone run took 172 to 215 CPU s for 170 periods with trapezoidal integration and Sparse 1.3, four ngspice runs beside each other on the machine's eight cores.
+With the OTA as it will be placed, the notch at tt lies 0.009 % below 50 Hz, within the 0.1 % asked of this study, and each run lands within 0.008 % of its z-model. The schematic netlist misses by +0.118 % only because its OTA lacks the layout's overlap, as its own z-model predicts. The 50 Hz depth of the extracted run lies 8.5 dB below that of the z-model of the drawn plan (68.8 dB), which does not hold the switches. We have not split that difference further. The gains at 49.5 and 50.5 Hz agree with the z-model within 0.1 dB. Each tone run took 172 to 215 CPU s for 170 periods with trapezoidal integration and Sparse 1.3, four ngspice runs beside each other on the machine's eight cores.
 
 Cost of the simulation (design review D4)
 -----------------------------------------
@@ -233,7 +233,7 @@ Cost of the simulation (design review D4)
      - 174.1
      - 14.60
 
-The probe ran alone on the machine's two cores. At 2.9 CPU s per period (reltol 1e-4, quiet) the response bench of 64 periods costs about 185 CPU s a corner on the schematic, twice the 90 s of the plan's first estimate, and the ripple bench's 30 periods cost about 440 s. Runs that share the cores with other ngspice runs take up to 1.5 times the CPU seconds. The bench budgets of the next issue are set from these figures, and the extracted netlist will cost more.
+The probe ran alone on the machine's two cores. At 2.89 CPU s per period (reltol 1e-4, quiet) the response bench of 64 periods costs about 185 CPU s a corner on the schematic, twice the 90 s of the architecture's first estimate, and the ripple bench's 30 periods cost about 440 s. Runs that share the cores with other ngspice runs take up to 1.5 times the CPU seconds. The budgets of the benches not built yet (``unbuilt:benches`` in signoff/pending) are to be set from these figures, and the extracted netlist will cost more.
 
 The square ripple has edges every 500 ns, and each one forces the solver onto small steps. A quiet run needs its rails as plain sources: a pulse source of zero height still places breakpoints on its edges, which made a quiet period cost 4.1 s instead of 1.5 s in a first probe at reltol 1e-3 with the first switch sizes.
 
@@ -272,14 +272,14 @@ The charge benches keep their tighter tolerances (reltol 1e-5, abstol 1e-12, vnt
 Start-up (design review D11)
 ----------------------------
 
-The bias starts alone at every corner with both ramps (above). A start of the whole filter from 0 V (uic) with vdda ramped in 1 us and then vddd did not complete in this release. Once vddd ramps, ngspice advances in steps of about 0.5 ns at roughly 0.1 CPU s each, and 2.8 us were simulated in 300 CPU s, while a normal period costs about 2 CPU s. Before vddd is up the switches are off and the OTA input node x1 follows vdda to about 3.2 V through the input pair's gate capacitance. Bounding clk and clr by vddd and adding 1e12 ohm shunts did not change the step size. The whole-filter start-up stays on the pending list (``miss:filter_startup``), and the startup bench of the next issue must find a way through it.
+The bias starts alone at every corner with both ramps (above). A start of the whole filter from 0 V (uic) with vdda ramped in 1 us and then vddd does not complete. Once vddd ramps, ngspice advances in steps of about 0.5 ns at roughly 0.1 CPU s each, and 2.8 us were simulated in 300 CPU s, while a normal period costs about 2 CPU s. Before vddd is up the switches are off and the OTA input node x1 follows vdda to about 3.2 V through the input pair's gate capacitance. Bounding clk and clr by vddd and adding 1e12 ohm shunts did not change the step size. The whole-filter start-up is listed in signoff/pending as ``miss:filter_startup``, and the startup bench, not built yet, must find a way through it.
 
 Supply rejection at 1 kHz
 -------------------------
 
 bench/notch_filter/psrr.sp is the bench of the psrr_1khz row, run by ``signoff run signoff/notch_filter.toml`` at all five corners. It starts from the z-model's steady state for a 1 kHz tone (.ic on both integrators, written by ``make benches`` into build/bench/state_1000hz.sp). vin carries a 100 mV, 1 kHz tone and both rails carry a 100 mV, 1 kHz sine in series with their DC sources. The deck runs twice, the second time with the ripple negated, and samples vout at the end of phase 1 through an ideal buffer and a 1 nF hold. The post script (``python3 -m wimprew.psrr``) drops the first period, takes half the sum of the two records as the signal's share and half their difference as the supply's, and fits each 1 kHz amplitude beside an offset and the free response of the z-model's poles. The difference cancels the offset charge that the switches inject every period. psrr_1khz_db is input-referred, the signal gain over the supply gain.
 
-The script prints the residual of both fits but judges neither. It exits non-zero only on a missing, garbled or short record, and a dead filter still prints its small gains as figures, because a voided run would catch no fault (design review, D10).
+The script prints the residual of both fits but judges neither. It exits non-zero only on a missing, garbled or short record, and a dead filter still prints its small gains as figures, because a voided run would catch no fault ("Design review", D10).
 
 The table gives the figure with the input pair's well on vdda and on the tail node, from 12-period records unless stated. The tail column is the sign-off run on this netlist, the vdda column is ``make psrr-wells`` (the same tree with bench/notch_filter/well_on_vdda.patch applied to the sizing code, so the capacitor plan is the same), and the last column is ``make psrr-study``.
 
@@ -317,7 +317,7 @@ The table gives the figure with the input pair's well on vdda and on the tail no
      - 52.98
      - 1.0008
 
-Every corner meets the specification's 40 dB with the well on the tail, by 9.9 dB at ff_hot. The plan prewarped for the OTA's capacitances (below) moves these by at most 0.01 dB (56.27, 52.42, 49.87, 54.85 and 52.97 dB in the same order, from ``signoff run signoff/notch_filter.toml`` on that plan). The well on vdda reproduces the design review's probe within 0.5 dB (finding M4 of the revised plan's review). With the well on the tail the figures are 2.7 to 6.6 dB below that probe's 59.0, 56.5 and 57.9 dB at tt, ff_hot and sf_cold. The split by rail at tt (``make psrr-rails``, and the same two runs in the copy of ``make psrr-wells``) shows where the rest of the supply gain now comes from.
+Every corner meets the specification's 40 dB with the well on the tail, by 9.9 dB at ff_hot. The plan prewarped for the OTA's capacitances (above) moves these by at most 0.01 dB (56.27, 52.42, 49.87, 54.85 and 52.97 dB in the same order, from ``signoff run signoff/notch_filter.toml`` on that plan). The well on vdda reproduces the design review's probe within 0.5 dB ("Design review", M4). With the well on the tail the figures are 2.7 to 6.6 dB below that probe's 59.0, 56.5 and 57.9 dB at tt, ff_hot and sf_cold. The split by rail at tt (``make psrr-rails``, and the same two runs in the copy of ``make psrr-wells``) shows where the rest of the supply gain now comes from.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +378,7 @@ Record length
 
 The shortest record that holds the figure within 0.5 dB of the 100-period record at every corner is 12 periods, and the sign-off uses it. At 12 periods the figure reads 0.01 to 0.22 dB low. At the two 3.0 V corners, ss_cold and ff_hot, the supply fit leaves 19 to 21 uV rms against 0.7 to 6.0 uV elsewhere, and 9 periods read 2.3 to 2.8 dB high. The residual grows with the tone, so we take it for a product of the tone and the ripple, which survives the difference of the two runs as a DC and a 2 kHz term. With a 10 mV tone at ff_hot (``signoff sim signoff/notch_filter.toml psrr --corner ff_hot --schematic --at amplitude=0.01``) it falls to 2.0 uV, and the 12-period figure becomes 49.98 dB.
 
-The second method, a plain DFT of the 100-period records, is in doc/crosscheck.rst.
+The second method, a plain DFT of the 100-period records, is in "Cross-checks".
 
 Bench budget
 ------------

@@ -1,7 +1,7 @@
 Cross-checks
 ============
 
-Each figure that our own scripts compute from a simulation is compared once, at tt, with a second method. ``make crosscheck`` runs them all outside CI. The OTA's A0 and unity-gain frequency against the hand figures of its output branch are in doc/ota.rst.
+Each figure that our own scripts compute from a simulation is compared once, at tt, with a second method. ``make crosscheck`` runs them all outside CI. The OTA's A0, unity-gain frequency and capacitances against hand figures are in "OTA" (Cross-check).
 
 PSRR at 1 kHz
 -------------
@@ -36,4 +36,4 @@ The sign-off figure comes from the 12-period records of bench/notch_filter/psrr.
      - 53.112
      - -0.144
 
-The figures come from ``make psrr-study`` on the schematic netlist of the commit that brings this note. The DFT reads the signal gain about 1 % high (1.0117 at tt against the fit's 1.0015), which we put down to the free response of the poles near 50 Hz leaking into its 1 kHz bin, while its supply gains agree with the 100-period fit within 0.5 % at every corner. Each difference in the table is the short record's own error (0.01 to 0.22 dB, doc/benches.rst, Record length) plus that 1 % of signal gain. The sense is fixed by the tests, which swap the signal and supply records and see the figure change sign.
+The figures come from ``make psrr-study`` on the schematic netlist of the commit that brings this note. The DFT reads the signal gain about 1 % high (1.0117 at tt against the fit's 1.0015), which we put down to the free response of the poles near 50 Hz leaking into its 1 kHz bin, while its supply gains agree with the 100-period fit within 0.5 % at every corner. Each difference in the table is the short record's own error ("Schematic-level runs of the notch filter", Record length) plus that 1 % of signal gain. The sense is fixed by the tests, which swap the signal and supply records and see the figure change sign.

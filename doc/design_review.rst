@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one entry here for each finding of the review of the plan, with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan, the filter's schematic and its PSRR bench are built. Where the last column names a part that is not built yet, that part will carry the finding.
+We keep one entry here for each finding of the review of the architecture ("Wimprew architecture"), with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan, the filter's schematic and its PSRR bench are built. Where the last column names a part that is not built yet, that part will carry the finding.
 
 Findings of the review
 ----------------------
@@ -19,27 +19,27 @@ Findings of the review
      - The zeros sit 0.0377 rad from z = 1, so a generic least-squares fit of H(z) scatters the notch by 27 % at 10 uV of sample error and reads 18 to 45 dB at 50 Hz for an ideal notch of 138 dB. A transistor-level run is 15 to 40 uV off at its sampling instants, and the residual never trips the poor-fit exit.
      - high
      - Structured output-error fit (notch and pole angle and radius, gain, offset) started from the z-model, which holds the notch within 0.01 % at 30 uV. A measurement line of 0.01 % in the budget and one direct 50 Hz tone as the cross-check.
-     - The response bench and its fit tests on z-model data with 30 uV error, an offset and a drift, plus the noise-free case (benches issue). The 50 Hz tone of ``make crosscheck`` (cross-check).
+     - The response bench with its fit tests on z-model data with 30 uV error, an offset and a drift, plus the noise-free case. Neither it nor the direct 50 Hz tone of the cross-checks is built, and signoff/pending lists them as ``unbuilt:benches`` and ``unbuilt:crosscheck``.
    * - D2
      - With only two phases, the signal-side and summing-side switches of a branch open on the same edge. Their charge moves the effective C3 and C6 by about -0.65 % at tt and -0.12 % at ss_cold, which puts the notch at 49.67 Hz with 37.7 dB and leaves a corner spread of 0.5 % that no single prewarp removes.
      - high
      - Early copies of both phases, falling about 30 ns ahead, drive every summing-side and vcm-side switch. A charge-injection line of 0.02 % in the budget.
-     - ``make charge`` (doc/benches.rst): with the filter's switch cells and clock generator, effective C6 and C3 are within -0.0133 % at tt, ss_cold and ff_hot. The first switch sizes missed the line (-0.059 % at ss_cold) through the signal-dependent split of the first-opening switch's charge, and the ``nsum`` cell of 0.42/0.5 um mends it.
+     - ``make charge`` ("Schematic-level runs of the notch filter", Charge injection): with the filter's switch cells and clock generator, effective C6 and C3 are within the line at tt, ss_cold and ff_hot. The first switch sizes missed it through the signal-dependent split of the first-opening switch's charge, and the ``nsum`` cell of 0.42/0.5 um mends it.
    * - D3
      - Magic's MiM generator silently clamps lengths under 2.0 um. At a typical A0 of 46 dB, C1p needs a piece of 0.132 unit (1.19 um) and C2p, Ch2 and C4 need pieces of 0.003 and 0.0096 unit (negative lengths). Rounding or clamping moves the notch by 0.11 to 0.25 %, and LVS can still pass after parallel merging.
      - high
      - A fraction under 0.212 is drawn as one lengthened unit of 1 + f. The plan refuses any length outside 2 to 30 um, and the layout script checks the drawn length.
-     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. The drawn-length check comes with the filter layout.
+     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. The drawn-length check belongs to the filter layout, which is not built (``unbuilt:layout``).
    * - D4
      - A probe of 112 kit devices took 1.08 s per clock period at reltol 1e-3 and 3.27 s with the 1 MHz square. The first bench plan then came to about 17,100 CPU seconds, 45 to 50 minutes on 8 cores against a target of 30 and a limit of 60.
      - high
      - Bench budgets set from the seconds per period of the real netlist. The 1 MHz square in its own bench at tt, tone runs from the z-model's steady state, a shorter response bench and a total near 6,000 CPU seconds.
-     - ``make probe`` on the filter's schematic netlist (doc/benches.rst): 2.89 CPU s per period at reltol 1e-4 and 14.6 s with the 1 MHz square, 1.43 s and 9.31 s at 1e-3. The budget table is set from it with the benches. The step times are printed by ``.ci/run`` on every run.
+     - ``make probe`` on the filter's schematic netlist gives the seconds per period with and without the 1 MHz square ("Schematic-level runs of the notch filter", Cost of the simulation). The budget table is set from it as the benches are built. The step times are printed by ``.ci/run`` on every run.
    * - D5
      - Direct sines as cross-checks need about 1,930 periods at 5 Hz (35 minutes in one ngspice process) and 13 minutes at 50 Hz, and a trnoise check of the integrated noise takes hours.
      - high
      - The 500 Hz gain and the notch are checked with single tones from the z-model's steady state, and the noise on the VCVS and ideal-switch netlist against a kT/C sum by hand. All of it runs in ``make crosscheck`` outside CI.
-     - ``make crosscheck`` and doc/crosscheck.rst, which names the run behind each figure (cross-check).
+     - The single tones and the noise check are not built and are listed in signoff/pending as ``unbuilt:crosscheck`` and ``unbuilt:output_noise``. ``make crosscheck`` compares the OTA bench with hand figures ("OTA", Cross-check) and the PSRR fit with a DFT of a long record ("Cross-checks", PSRR at 1 kHz).
    * - D6
      - The threshold difference of nfet_g5v0d10v5 and nfet_05v0_nvt drifts by about -0.43 mV/K and 1 % with process. With the divider set at tt, the falling trip reaches 2.975 V at ss_cold and the rising trip 3.025 V or more, so clr is never released at 3.0 V, and 100 mV of ripple dips below the falling trip.
      - high
@@ -51,15 +51,15 @@ Findings of the review
      - The lock keeps its wildcards (``notch_filter:faults:*``, ``miss:*``, ``brownout:spec:*``) and the first layout's check rows, but the project's copy of signoff/pending holds only rows under which something fails. Stretch rows get none, and spec rows are locked as ``ROW*`` so they also match the ``ROW/schematic`` item while the filter is unbuilt.
      - The project's copy of signoff/pending drops the filter's layout check rows and its ``faults:*`` wildcard while the filter has no layout and no [[fault]] entry. The notch_filter and brownout runs end SIGNOFF OPEN with the lock passing.
    * - D8
-     - The notch zeros do not depend on C2. A C2 unit removed through the shared plan changes schematic and layout alike, so LVS passes, and only the poles (+1.9 %) and the 500 Hz gain (+0.33 dB) move, inside every binding row.
+     - The notch zeros do not depend on C2. A C2 unit removed through the shared plan changes schematic and layout alike, so LVS passes, and only the poles and the 500 Hz gain move, inside every binding row.
      - medium
-     - The fault is planted in the layout script only, so LVS sees 24.73 against 25.73 units (3.9 % against a 1 % match). The same removal through the plan is recorded here as caught by no binding row. Our own C1-unit fault through the plan moves the notch by +1.9 %.
-     - The z-model predicts both removals (doc/zmodel.rst): C2 moves the poles by +1.9 % and the 500 Hz gain by +0.32 dB with the notch unchanged, C1 moves the notch by +1.96 %. [[fault]] c2_unit_removed, fails lvs (filter layout). [[fault]] c1_unit_removed, fails spec:notch_frequency (capacitor plan and response bench).
+     - The fault is planted in the layout script only, so LVS sees 24.73 against 25.73 units (3.9 % against a 1 % match). The same removal through the plan is recorded here as caught by no binding row. Our own C1-unit fault through the plan moves the notch instead.
+     - The z-model predicts both removals ("Z-model and the FGI integrators", Fault predictions): C2 moves the poles and the 500 Hz gain with the notch unchanged, and C1 moves the notch. [[fault]] c2_unit_removed, fails lvs (filter layout). [[fault]] c1_unit_removed, fails spec:notch_frequency (capacitor plan and response bench).
    * - D9
      - In the ideal z-model, reading v2 half a period late or early through C4 and C5 moves only the poles. The notch stays at 138 dB and the 500 Hz gain moves by 0.16 dB either way. The real FGI output in phase 2 is not the held value, so the outcome depends on the rebuilt circuit.
      - medium
      - The fault is predicted on the VCVS bench before its entry is written. The entry names the item the prediction shows, or the fault is listed as a miss with that reason.
-     - The prediction in doc/zmodel.rst: in the rebuilt circuit the late reading moves the notch by +0.93 % and leaves 31.1 dB at 50 Hz, which the VCVS biquad confirms (31.16 dB), so the entry will name spec:attenuation_50hz. [[fault]] ki89_phase_swapped (filter schematic and its benches).
+     - The prediction in "Z-model and the FGI integrators" (Fault predictions): in the rebuilt circuit the late reading moves the notch and fails attenuation_50hz, which the VCVS biquad confirms, so the entry is to name spec:attenuation_50hz. [[fault]] ki89_phase_swapped (filter schematic and its benches).
    * - D10
      - With the bias node at vdda, the 10/2 um tails carry 10 to 40 fA at every corner. The tone still reaches vout through C7 and C2 (-6 to -20 dB) and the ripple through junction and overlap capacitance (-40 to -50 dB), so psrr_1khz lands near 25 to 45 dB and may pass. A post script that exits voids the run, and a void run catches nothing.
      - medium
@@ -69,24 +69,24 @@ Findings of the review
      - Every bench starts from an operating point that ngspice finds whether or not the start-up branch works. At ss_cold and 3.0 V the PMOS-diode and NMOS-diode loop needs about 2.3 V plus its resistor drop, below about 2 V clr is undefined, and the rails can rise in either order.
      - medium
      - A startup bench from 0 V (uic) with 1 us and 10 ms ramps and each rail first in turn, at every corner. Derived binding rows for the bias current at 2 ms (within 10 %) and the output two periods after clr falls (within 20 mV). The monitor asserts clr while its own bias is missing.
-     - The bias starts from 0 V at every corner with both ramps (``make blocks``, start ratio 0.9961 or better). The whole filter's start from 0 V stalls in ngspice and is listed as ``miss:filter_startup``. The startup bench with startup_bias and startup_output (benches issue). clr during power-up on the trip bench (brown-out monitor).
+     - The bias starts from 0 V at every corner with both ramps (``make blocks``, "Schematic-level runs of the notch filter", Bias and clock generator). The whole filter's start from 0 V stalls in ngspice and is listed as ``miss:filter_startup``. The startup bench with startup_bias and startup_output, not built (``unbuilt:benches``). clr during power-up on the trip bench (brown-out monitor).
    * - D12
      - A typical A0 of 46 dB with a floor of 42 dB moves the notch by 0.557 x (1/126 - 1/200) = 0.163 %, over the 0.15 % line. A plain 5T probe gave 44.3 dB at tt and 41.2 dB at ff_hot, already 0.147 % from that one corner.
      - medium
      - The dB floor is replaced by 1/A - 1/A0(tt) at most 0.00269 at every corner and crossing, checked from the measured A0 table. If it fails, the OTA gets more gain and no other line is loosened.
-     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check now takes the z-model's notch at every corner, with that corner's A0 and OTA capacitances, within 0.15 % of 50 Hz, which holds 1/A - 1/A0(tt) and the capacitances' spread together (worst ff_hot, -0.070 %). It is tested just past 0.15 % on both sides and with the worst corner in both orders.
+     - The OTA. Its bench measures A0 at every locked corner, and the dc_gain row of signoff/ota.toml (figure ota.a0_db) holds it at 43 dB or more. The prewarp's corner check takes the z-model's notch at every corner, with that corner's A0 and OTA capacitances, within 0.15 % of 50 Hz, which holds 1/A - 1/A0(tt) and the capacitances' spread together ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). It is tested just past 0.15 % on both sides and with the worst corner in both orders.
    * - D13
-     - The plan's text put the poles at 50.5 Hz and the gain above the notch at 1.019, where the rebuilt z-model gives 50.000 Hz, Q = 1.000 and -0.044 dB at 500 Hz. The supply figure was described as the mean of the two rails' currents. A 100 mV ripple on vddd moves each switch's charge by about 0.1 fC, about -46 dB input-referred for one summing-node switch and -34 dB for four in phase, which would fail psrr_1khz.
+     - The architecture's text put the poles at 50.5 Hz and the gain above the notch at 1.019, where the rebuilt z-model gives 50.000 Hz, Q = 1.000 and -0.044 dB at 500 Hz. The supply figure was described as the mean of the two rails' currents. A 100 mV ripple on vddd moves each switch's charge by about 0.1 fC, about -46 dB input-referred for one summing-node switch and -34 dB for four in phase, which would fail psrr_1khz.
      - low
      - The text is corrected, and the supply figure is the sum of the mean vdda and vddd currents. The ripple risk stays open, so the PSRR bench runs at schematic level before any layout.
-     - ``test_ideal_values_give_the_notch_at_50_hz`` (notch 50.0000 Hz, poles 50.000 Hz with Q = 1.000, -0.044 dB at 500 Hz). The PSRR bench at every corner, on the schematic before any layout: vddd alone gives 59.7 dB at tt (doc/benches.rst), so the switches' charge passes the row but is now the leading path. The supply bench (benches issue).
+     - ``test_ideal_values_give_the_notch_at_50_hz`` holds the rebuilt z-model to these figures. The PSRR bench at every corner, on the schematic before any layout: with vddd alone rippled at tt the row still passes, although the switches' charge is the leading path ("Schematic-level runs of the notch filter", Supply rejection at 1 kHz). The supply bench, not built (``unbuilt:benches``).
 
 The review also found these sound, so they need no entry: leakage of an off switch at 85 C (about 145 fA, 42 uV on Ch1 over a phase), input-pair headroom at ss_cold, settling (tau 3.4 us), capacitor mismatch (0.100 % of the notch at 3 sigma), kT/C noise (about 115 uV rms), supply current (about 30 uA) and area (46,000 to 61,000 um\ :sup:`2`).
 
-Findings of the revised plan's review
--------------------------------------
+Findings of the revised architecture's review
+---------------------------------------------
 
-The review of the revised plan added findings M1 to M4 and R1 to R5. M1, M2 and M4 are carried so far. The others come with the response, startup and budget work and get their rows here when that is built.
+The review of the revised architecture added findings M1 to M4 and R1 to R5. M1, M2 and M4 are carried. The others belong to the response and startup benches and the bench budget, which are not built (``unbuilt:benches``), and get their rows here with them.
 
 .. list-table::
    :header-rows: 1
@@ -98,25 +98,25 @@ The review of the revised plan added findings M1 to M4 and R1 to R5. M1, M2 and 
      - Fix
      - Carried by
    * - M1
-     - The first transistor tone at tt put the notch at 49.881 Hz (-0.24 %) with 46.1 dB. The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by about 0.38 %, and BSIM4's operating-point cgd (8 aF) does not show it.
+     - The first transistor tone at tt put the notch well below the z-model's ("Schematic-level runs of the notch filter", First proof at tt). The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by about 0.38 %, and BSIM4's operating-point cgd (8 aF) does not show it.
      - high
-     - The OTA bench measures the input and gate-drain capacitances at every corner, ``wimprew gain`` carries them into the gain table, and the z-model and the prewarp take both (C1 25.996418 and C2 26.046168 units for the extracted OTA). The corner check is the z-model's notch at every corner within 0.15 %.
-     - The VCVS biquad at gain 100 with 0, 5 and 50 fF of gate-drain capacitance against the z-model (doc/zmodel.rst, ``test_zmodel_matches_ngspice_with_the_ota_capacitances``). The tt tone with the OTA's extracted cell: 49.9953 Hz (-0.009 %) with 60.3 dB (doc/benches.rst, ``make tones-extracted``). The rows gate_drain_capacitance and input_capacitance of signoff/ota.toml. The response rows at every corner come with the response bench.
+     - The OTA bench measures the input and gate-drain capacitances at every corner, ``wimprew gain`` carries them into the gain table, and the z-model and the prewarp take both ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). The corner check is the z-model's notch at every corner within 0.15 %.
+     - The VCVS biquad at gain 100 with 0, 5 and 50 fF of gate-drain capacitance against the z-model ("Z-model and the FGI integrators", The biquad at VCVS gain 100, and ``test_zmodel_matches_ngspice_with_the_ota_capacitances``). The tt tone with the OTA's extracted cell ("Schematic-level runs of the notch filter", The tt tone with the OTA's capacitances in the prewarp, ``make tones-extracted``). The rows gate_drain_capacitance and input_capacitance of signoff/ota.toml. The response rows at every corner belong to the response bench, which is not built.
    * - M2
-     - KLU with gear integration cost 11.9 CPU s a clock period of the filter at tt, against 0.96 with trapezoidal integration and Sparse 1.3 at the same reltol.
+     - KLU with gear integration cost more than ten times the CPU seconds a clock period of the filter at tt that trapezoidal integration with Sparse 1.3 costs at the same reltol.
      - medium
      - Trapezoidal integration with Sparse 1.3 at reltol 1e-4 for every transistor-level study, set once in the model header, as the sign-off already sets it.
-     - ``make solver`` (doc/benches.rst, Solver settings): vout within 0.80 uV over 12 periods with both settings. The seconds per period are in the same section.
+     - ``make solver`` ("Schematic-level runs of the notch filter", Solver settings), which holds vout within the study's limit over 12 periods with both settings and gives the seconds per period.
    * - M4
      - On the schematic netlist, a 100 mV, 1 kHz sine on both rails gives psrr_1khz of 29.5 to 32.8 dB over the corners, against the specification's 40 dB. The path is the second OTA's input pair, whose n-well sits on vdda.
      - high
      - The input pair sits in its own n-well, tied to the tail node, in both OTAs (schematic from the sizing code, and the OTA layout with a second well).
-     - The psrr bench in the filter's sign-off at every corner (doc/benches.rst): 49.9 dB at ff_hot to 56.3 dB at tt, against 29.0 to 32.5 dB with the well on vdda (``make psrr-wells``). The OTA stays signed off with its new layout (doc/ota.rst).
+     - The psrr bench in the filter's sign-off, which meets psrr_1khz at every corner and misses it with the well on vdda (``make psrr-wells``, "Schematic-level runs of the notch filter", Supply rejection at 1 kHz). The OTA stays signed off with its new layout ("OTA", Results).
 
 Cases from a second review
 --------------------------
 
-A second reading of the plan found three more cases, by reading alone. The benches and the monitor that must keep these rules are not built yet, and each case is listed in signoff/pending under the key in the first column. Only the first case could be simulated so far, on the z-model.
+A second reading of the architecture found three more cases, by reading alone. The benches and the monitor that must keep these rules are not built, and each case is listed in signoff/pending under the key in the first column. Only the first case has been simulated, on the z-model.
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +126,8 @@ A second reading of the plan found three more cases, by reading alone. The bench
      - Case
      - Rule
    * - miss:review2_continuous_tone
-     - The plan never says in which phase C6 samples vin. If C6 samples in phase 2 while C7 and vout are read at the end of phase 1, a continuous tone sees the numerator ``C7 (1 - z^-1)^2 + (C3 C6 / C1) z^(-1/2)`` in place of ``z^-1``. At 50 Hz the half-period skew is 0.0188 rad, which with Q = 1 leaves a gain of 0.0188 (34.5 dB of attenuation). The response bench holds vin between steps, so both samples agree, the fit sees ``z^-1`` and the row passes at every corner.
-     - C6 samples vin at the end of phase 1, when vout is read. attenuation_50hz_db is also taken from a continuous 50 Hz tone at every corner, beside the stepped fit. The rebuilt arrangement already charges C6 in phase 1 (doc/zmodel.rst), and its z-model with the OTA's capacitances gives 68.9 dB for a continuous tone against 58.9 dB for vin stepped at the start of phase 2. The row stays listed until the response bench takes the continuous tone.
+     - The architecture never says in which phase C6 samples vin. If C6 samples in phase 2 while C7 and vout are read at the end of phase 1, a continuous tone sees the numerator ``C7 (1 - z^-1)^2 + (C3 C6 / C1) z^(-1/2)`` in place of ``z^-1``. At 50 Hz the half-period skew is 0.0188 rad, which with Q = 1 leaves a gain of 0.0188 (34.5 dB of attenuation). The response bench holds vin between steps, so both samples agree, the fit sees ``z^-1`` and the row passes at every corner.
+     - C6 samples vin at the end of phase 1, when vout is read. attenuation_50hz_db is also taken from a continuous 50 Hz tone at every corner, beside the stepped fit. The rebuilt arrangement already charges C6 in phase 1 ("Z-model and the FGI integrators", Switch arrangement), and its z-model with the OTA's capacitances gives 58.9 dB for vin stepped at the start of phase 2, about 10 dB less than for a continuous tone (``make vcvs``). The row stays listed until the response bench takes the continuous tone.
    * - miss:review2_clr_release
      - With both rails rising in 1 us, the monitor's bias can be up after 100 us while the filter's bias takes up to 2 ms, which startup_bias still allows. For about 16 clock periods the switches run with weak OTAs and C1 and C2 collect wrong charge, which decays with the 6.4 ms pole time constant. The output must be within 20 mV two periods after clr falls, but the startup bench drives clr itself and can pass.
      - clr is held until both rails and the filter's bias are good, or for a guaranteed delay of more than 2 ms after both rails are up. startup_output is measured with the monitor driving clr.

@@ -1,7 +1,7 @@
 Notch filter at transistor level
 ================================
 
-The filter cell ``notch_filter`` holds two OTAs, the FGI integrator pair of doc/zmodel.rst built from transmission gates and NMOS switches, the capacitor array of the plan, a constant-gm bias and a non-overlapping clock generator. Everything is a 5 V device of the kit (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 and cap_mim_m3_1). ``wimprew size`` writes every schematic and symbol under xschem/ from the tables in ``wimprew.cells`` and ``wimprew.notch`` and from the capacitor plan, and xschem writes the netlist at build time.
+The filter cell ``notch_filter`` holds two OTAs, the FGI integrator pair of "Z-model and the FGI integrators" built from transmission gates and NMOS switches, the capacitor array of the plan, a constant-gm bias and a non-overlapping clock generator. Everything is a 5 V device of the kit (nfet_g5v0d10v5, pfet_g5v0d10v5, res_xhigh_po_0p69 and cap_mim_m3_1). ``wimprew size`` writes every schematic and symbol under xschem/ from the tables in ``wimprew.cells`` and ``wimprew.notch`` and from the capacitor plan, and xschem writes the netlist at build time.
 
 Pins
 ----
@@ -41,18 +41,18 @@ Pins
 Capacitors
 ----------
 
-The prewarp runs at the OTA's typical A0 (306.26 at tt) with its input and gate-drain capacitances (149.75 and 8.235 fF), all from design/ota_gain.json (doc/zmodel.rst), and ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
+The prewarp runs at the OTA's A0 and its input and gate-drain capacitances at tt, all from the gain table design/ota_gain.json, and gives the prewarped C1 and C2 ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 22 22 42
 
    * - Capacitor
-     - Prewarped value
+     - Value (units)
      - Drawn
      - Plates (top, bottom)
    * - C1
-     - 25.996418
+     - prewarped
      - 25 units and 9.965 um
      - s1, v1
    * - Ch1
@@ -64,7 +64,7 @@ The prewarp runs at the OTA's typical A0 (306.26 at tt) with its input and gate-
      - 1 unit each
      - summing side, driven side
    * - C2, Ch2
-     - 26.046168
+     - prewarped
      - 25 units and 10.470 um each
      - s2, vout and x2, hp2
    * - C3
@@ -85,7 +85,7 @@ The array is 10 x 11 sites in a ring of dummy units on vss, 156 sites in all.
 Switches and clear
 ------------------
 
-Transmission gates on the signal side use a 2/0.5 um NMOS and a 4/0.5 um PMOS. Switches whose node sits at vcm or at a summing node are single NMOS devices of 1/0.5 um. Where such a switch is the first to open on an input capacitor whose other plate is still driven through a gate, it is a 0.42/0.5 um device (cell ``nsum``): C6, C5, C4 and C3 on their summing side, and C3 on its vcm side in phase 2. Its channel charge divides through the input capacitor and that gate, whose resistance follows the signal, and at 1/0.5 um this moved the effective C3 and C6 by -0.05 % (doc/benches.rst). Both integrators integrate in phase 1 and hold in phase 2. Every switch on the summing-node side of a capacitor, and every switch that ties that side to vcm, runs on an early phase (p1e, p2e), so it opens before the signal-side switch and the channel charge of the latter cannot reach the integrator. The signal-side switches run on the late phases (p1, p2) and their complements.
+Transmission gates on the signal side use a 2/0.5 um NMOS and a 4/0.5 um PMOS. Switches whose node sits at vcm or at a summing node are single NMOS devices of 1/0.5 um. Where such a switch is the first to open on an input capacitor whose other plate is still driven through a gate, it is a 0.42/0.5 um device (cell ``nsum``): C6, C5, C4 and C3 on their summing side, and C3 on its vcm side in phase 2. Its channel charge divides through the input capacitor and that gate, whose resistance follows the signal, and at 1/0.5 um this moved the effective C3 and C6 past the charge-injection line of the budget ("Schematic-level runs of the notch filter", Charge injection). Both integrators integrate in phase 1 and hold in phase 2. Every switch on the summing-node side of a capacitor, and every switch that ties that side to vcm, runs on an early phase (p1e, p2e), so it opens before the signal-side switch and the channel charge of the latter cannot reach the integrator. The signal-side switches run on the late phases (p1, p2) and their complements.
 
 clr closes a transmission gate across C1 and across C2, an NMOS across each holding capacitor, and an NMOS from each summing node to vcm. The clock keeps running during a clear. An inverter on vddd makes the complement of clr.
 

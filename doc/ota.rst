@@ -1,7 +1,7 @@
 OTA
 ===
 
-The OTA is a single-stage transconductance amplifier of 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) on vdda. A PMOS input pair with a PMOS tail drives an NMOS current-mirror load, so the output stage sits against vss and a ripple on vdda reaches the output only as a common-mode current through the tail. The input pair sits in its own n-well, tied to its common source (the tail node). With the well on vdda, a ripple on vdda reached the second integrator's summing node through the pair's well and held the filter's supply rejection at 1 kHz near 30 dB (doc/benches.rst). Tying the well to the tail also removes the pair's body effect. The cell contains its tail mirror and takes a bias current at ``ibias``. In the filter this current comes from the on-block constant-gm reference, and the benches feed it from a source.
+The OTA is a single-stage transconductance amplifier of 5 V devices (pfet_g5v0d10v5 and nfet_g5v0d10v5) on vdda. A PMOS input pair with a PMOS tail drives an NMOS current-mirror load, so the output stage sits against vss and a ripple on vdda reaches the output only as a common-mode current through the tail. The input pair sits in its own n-well, tied to its common source (the tail node). With the well on vdda, a ripple on vdda reached the second integrator's summing node through the pair's well and held the filter's supply rejection at 1 kHz near 30 dB ("Schematic-level runs of the notch filter", Supply rejection at 1 kHz). Tying the well to the tail also removes the pair's body effect. The cell contains its tail mirror and takes a bias current at ``ibias``. In the filter this current comes from the on-block constant-gm reference, and the benches feed it from a source.
 
 Ports
 -----
@@ -169,7 +169,7 @@ These figures come from ``signoff run signoff/ota.toml`` on the extracted netlis
      - 0.749
      - 1.001
 
-A0 moves by only 0.13 dB over the corners. The largest value of 1/A - 1/A0(tt) is 4.9e-5 (ss_cold), far inside the 0.00269 of the finite-gain line. The prewarp's corner check takes this and the capacitances together as the z-model's notch at each corner (doc/zmodel.rst). The same run gives an input offset of -1.03 mV mean with 6.23 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
+A0 moves by only 0.13 dB over the corners. The largest value of 1/A - 1/A0(tt) is 4.9e-5 (ss_cold), far inside the 0.00269 of the finite-gain line. The prewarp's corner check takes this and the capacitances together as the z-model's notch at each corner ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). The same run gives an input offset of -1.03 mV mean with 6.23 mV at 3 sigma over 30 mismatch samples at tt (a stretch row, no limit).
 
 Tying the pair's well to the tail lowered its threshold, so the tail node sits lower and the pair has less drain-source voltage when vout is at vcm + 0.6 V. gain_ratio_high fell from 0.992 to 0.749 at fs_hot and from 1.005 to 0.959 at tt, against its limit of 0.708. The other rows moved by less than 0.1 dB or 3 %, icm_max_v rose by about 50 mV at every corner, and the offset's 3 sigma went from 4.86 to 6.23 mV. The table gives the four main figures with the well on vdda (the sign-off run of commit b63fc13, as recorded in this note at that commit) and on the tail (the run above).
 
@@ -240,7 +240,7 @@ Tying the pair's well to the tail lowered its threshold, so the tail node sits l
      - 2.37
      - 2.08
 
-The capacitances at vinn come from the same run, as two stretch rows without a limit. The extraction adds 2.9 fF of wiring between vinn and vout to cgd_ff and about 5.6 fF to cin_ff, against the schematic's 5.36 fF and 144.20 fF at tt (``make crosscheck``).
+The capacitances at vinn come from the same run, as two stretch rows without a limit. The extraction adds 2.9 fF of wiring between vinn and vout to cgd_ff and about 5.6 fF to cin_ff, against the schematic's figures at tt in the cross-check below.
 
 .. list-table::
    :header-rows: 1

@@ -46,6 +46,8 @@ so the numerator is right and the first factor of the denominator has lost its `
 
 With this alpha the exact prewarp condition is the quadratic (2), read with C2p restored on its C2 term, with A0 (A0 + 1) in place of A0^2 in its last term. The two roots differ by about 1e-7 unit, so the tool keeps (2) as read.
 
+The tool solves (2), and (10) for Ki-89, twice. sympy takes the exact binary value of every input as a rational and returns the larger root exactly, and numpy's root must agree with it within 1e-9. The two agree within 1e-14 for A0 from 1 + 1e-9 to 1e9 (tests/test_inputs.py). Rounding 1/A0 to a short rational, as an earlier version did, lost the root above A0 = 1.25e7. Just above A0 = 1 the Ki-89 root of this biquad is negative (-1.2556 units at A0 = 1.000001), and the prewarp refuses it and names the gain.
+
 The bench runs one integrator alone with the filter's ideal values (C1 = 26.277786, Ch1 = 1, C5 = C6 = 1) and a 10 mV step on C6, and fits y[n] = beta y[n-1] + g to 200 samples read at the end of phase 2 (``make vcvs``, build/vcvs/report.json):
 
 .. list-table::
@@ -120,12 +122,12 @@ C7 stays charged on s and x in both phases, so it does not act as a switched inp
 - The alpha-beta form (``biquad_transfer``) builds H(z) from the two integrators' alpha and beta, with C7 counted in the Ki-89 sum as in (18). It reproduces every notch frequency and 50 Hz figure of the FGI row of Table 1 and of Table 2 to the printed digits (``make prewarp PAPER=<the paper's copied text>`` prints them side by side). The copied Nagaraj-86 alpha would put the unprewarped notch at 49.972 Hz, far from Table 1.
 - The circuit form (``biquad_network`` with ``Response``) is the exact charge model of the rebuilt arrangement. It matches ngspice, and the project uses it for every prediction.
 
-The two forms differ by -0.019 % in the notch at A = 100 after the prewarp of (17) and (18), and by -0.006 % at an A0 of 304.5. This residue is inside the 0.15 % finite-gain line of the budget.
+The two forms differ by -0.019 % in the notch at A = 100 after the prewarp of (17) and (18), and by -0.006 % at the OTA's A0(tt). This residue is inside the 0.15 % finite-gain line of the budget.
 
 The OTA's capacitances
 ----------------------
 
-The transistor OTA adds two capacitances at its inverting input x. Its input capacitance Ci (gate to source, tail and well, about 0.9 unit) sits from x to vcm, and the gate-drain overlap Cg of the inverting half of its pair (about 0.025 unit) sits from the output v to x. Both are present in both phases. The z-model takes them as they are, and the OTA bench measures both at every corner (doc/ota.rst).
+The transistor OTA adds two capacitances at its inverting input x. Its input capacitance Ci (gate to source, tail and well) sits from x to vcm, and the gate-drain overlap Cg of the inverting half of its pair sits from the output v to x. Both are present in both phases. The z-model takes them as they are, and the OTA bench measures both at every corner ("OTA", Results).
 
 With the output v = -A x, x' and v' the values at the end of the previous phase 2 (where s is joined to x), and uk the input of branch k, charge conservation in the Nagaraj-86 integrator gives, at the end of phase 1,
 
@@ -143,7 +145,7 @@ Solved to first order in 1/A, Ci and Cg, with K the switched inputs over the int
 - Nagaraj-86: alpha = 1 - (1 + Kh + K)/A - (2 + K/Kh) (Cg + Ci/A)/C2
 - Ki-89: alpha = 1 - (1 + K)/A - (2 + K) (Cg + Ci/A)/C2
 
-(``ota_alpha_error``). The input capacitance is one more grounded branch divided by the gain, as the closed forms expect. The overlap is not divided by the gain: in phase 1 the output moves with the integrated charge, and Cg pulls x while s floats on the small holding capacitor, so its error is multiplied by the input charge over Ch. In the Nagaraj-86 integrator of the notch (K/Kh = 2) that makes 4 Cg/C1, about -0.38 % at 0.025 unit, and in the Ki-89 integrator about -0.20 %. The test ``test_first_order_ota_error_against_the_charge_model`` holds both forms to 2 % of the exact charge model at Ci = 0.9 and Cg = 0.0025 unit. Because the zeros follow the first integrator, the two capacitances (188 and 5.2 fF) put the notch of the design prewarped for A0 alone at 49.877 Hz (-0.25 %) in the z-model, with 46.2 dB at 50 Hz. The first transistor tone of doc/benches.rst gave 49.881 Hz and 46.1 dB.
+(``ota_alpha_error``). The input capacitance is one more grounded branch divided by the gain, as the closed forms expect. The overlap is not divided by the gain: in phase 1 the output moves with the integrated charge, and Cg pulls x while s floats on the small holding capacitor, so its error is multiplied by the input charge over Ch. In the Nagaraj-86 integrator of the notch (K/Kh = 2) that makes 4 Cg/C1, about -0.38 % at 0.025 unit, and in the Ki-89 integrator about -0.20 %. The test ``test_first_order_ota_error_against_the_charge_model`` holds both forms to 2 % of the exact charge model at Ci = 0.9 and Cg = 0.0025 unit. Because the zeros follow the first integrator, an input capacitance of 188 fF and an overlap of 5.2 fF put the notch of the design prewarped for A0 alone at 49.877 Hz (-0.25 %) in the z-model, with 46.2 dB at 50 Hz. This is close to where the first transistor tone put it ("Schematic-level runs of the notch filter", First proof at tt).
 
 The biquad at VCVS gain 100
 ---------------------------
@@ -171,7 +173,7 @@ The whole biquad runs with ideal switches and two VCVS op-amps of gain 100, from
 
 The test ``test_zmodel_matches_ngspice_at_gain_100`` holds the prewarped case to 0.01 % in the notch and 1 dB at 50 Hz. For the unprewarped case the notch lies 0.29 Hz from the tone, where the linear estimate is worth about 0.002 %.
 
-The same bench takes the OTA's capacitances as plain capacitors around each VCVS op-amp (cin from x to ground, cgd from the output to x). With the prewarp of A0 = 100, cin = 149.8 fF of a 206.58 fF unit and three gate-drain capacitances, the bench follows the circuit form (``make vcvs``). Both notch columns use the one-tone estimate, which the far notch at 50 fF needs, and the z-model's own minimum is given beside them.
+The same bench takes the OTA's capacitances as plain capacitors around each VCVS op-amp (cin from x to ground, cgd from the output to x). With the prewarp of A0 = 100, the OTA's input capacitance at tt ("OTA", Results) on a 206.58 fF unit and three gate-drain capacitances, the bench follows the circuit form (``make vcvs``). Both notch columns use the one-tone estimate, which the far notch at 50 fF needs, and the z-model's own minimum is given beside them.
 
 .. list-table::
    :header-rows: 1
@@ -208,49 +210,37 @@ The decks (bench/vcvs) use XSPICE switches of 100 Ohm and 1 TOhm, a sample-and-h
 Prewarp at the OTA's gain and capacitances
 ------------------------------------------
 
-The design prewarps at the OTA's A0(tt) = 306.3 (49.722 dB) with its input capacitance of 149.75 fF and gate-drain capacitance of 8.235 fF, all from the extracted ota bench (design/ota_gain.json). At the tt unit of 206.58 fF these are 0.7249 and 0.03986 unit. The closed forms (3) and (11) give C1p = 26.182498 and C2p = 26.098565 for the gain alone. The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower.
+The design prewarps at the OTA's A0 and its input and gate-drain capacitances at tt, all from the extracted OTA bench ("OTA", Results) through the gain table design/ota_gain.json. A0(tt) is the first row of the corner check below. At the tt unit of 206.58 fF the two capacitances are 0.7249 and 0.03986 unit. The closed forms (3) and (11) give C1p = 26.182498 and C2p = 26.098565 for the gain alone. The exact root of (2) agrees with (3) to 1e-6 and the first-order forms lie 3e-4 and 6e-4 lower.
 
 The closed forms know neither capacitance, so ``prewarp.ota_prewarp`` then solves for C1 and C2 on the circuit form of the biquad with both capacitances in each OTA, so that its notch and pole frequencies equal those of the closed-form design without them (Newton steps on the two frequencies, to 1e-9). With both capacitances at zero the closed forms stand unchanged, which keeps the worked example at C1p = 25.987907 and C2p = 25.732571. For the OTA above this gives C1 = 25.996418 and C2 = Ch2 = 26.046168 units, 0.71 % and 0.20 % below the closed forms, and the circuit form puts the notch at 49.9969 Hz (-0.006 %) with 68.9 dB at 50 Hz, the poles at 50.085 Hz with Q = 0.999, and -0.018 dB at 500 Hz (``make prewarp``). The 50 Hz depth falls from 77.6 dB because the overlap also moves the first integrator's beta, which no choice of C1 restores.
 
-The corner check takes the z-model's notch at each locked corner, with that corner's A0 and capacitances and the MiM unit of its cap corner (179.7 fF at cap low, 233.9 fF at cap high), and holds it within 0.15 % of 50 Hz, the finite-gain and OTA line of the notch budget.
+The corner check takes the z-model's notch at each locked corner, with that corner's A0 and capacitances from the gain table and the MiM unit of its cap corner (179.7 fF at cap low, 233.9 fF at cap high), and holds it within 0.15 % of 50 Hz, the finite-gain and OTA line of the notch budget. The table leaves the capacitances out, because they are those of "OTA" (Results).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - A0
-     - cin (fF)
-     - cgd (fF)
      - Notch (Hz)
      - Shift
    * - tt
      - 306.26
-     - 149.75
-     - 8.23
      - 49.9969
      - -0.006 %
    * - ss_cold
      - 301.76
-     - 150.22
-     - 8.04
      - 50.0191
      - +0.038 %
    * - ff_hot
      - 304.01
-     - 149.50
-     - 8.47
      - 49.9650
      - -0.070 %
    * - fs_hot
      - 303.55
-     - 149.51
-     - 8.27
      - 50.0156
      - +0.031 %
    * - sf_cold
      - 302.24
-     - 150.39
-     - 8.23
      - 49.9698
      - -0.060 %
 
@@ -261,7 +251,7 @@ The gain errors (6), (8), (13) and (15) give a reduction of exactly A0/dA0 = 12.
 Fault predictions
 -----------------
 
-Each case is the prewarped design at A0 = 306.3 with the OTA's capacitances, in the circuit form (``make vcvs``):
+Each case is the prewarped design above, at A0(tt) with the OTA's capacitances, in the circuit form (``make vcvs``):
 
 .. list-table::
    :header-rows: 1

@@ -50,6 +50,8 @@ HVI_OVER_CELL = 500
 GRID = 10
 
 
+# DRAWING
+
 def snap(value):
     return int(round(value / GRID)) * GRID
 
@@ -128,6 +130,8 @@ class Slot:
         return {"d": self.at(self.device.drain), "s": self.at(self.device.source), "g": self.at(self.device.gate)}
 
 
+# ROWS
+
 def centroid(first, second, first_units, second_units):
     """A B B A when the counts agree, else the second group centred between halves of the first."""
     if first_units == second_units:
@@ -199,6 +203,8 @@ class Channel:
             if not xs:
                 continue
             y = self.y[net]
+
+            # track
             canvas.box(MET2, xs[0] - TRACK // 2, y - TRACK // 2, xs[-1] + TRACK // 2, y + TRACK // 2)
 
             # Stubs from both sides of a channel can land almost on top of each other. Near ones
@@ -214,6 +220,8 @@ class Channel:
                 canvas.box(MET1, group[0] - PAD // 2, y - PAD // 2, group[-1] + PAD // 2, y + PAD // 2)
                 canvas.via1(group[0], y)
 
+
+# TERMINALS
 
 def wire_row(canvas, row, channel, gates):
     """Stubs from every live terminal to its tracks; diode-connected drains tie to their own gate."""
@@ -276,6 +284,7 @@ def ring(canvas, left, bottom, right, top, implant):
     if implant == NSDM:
         canvas.region(HVNTM, band.sized(HVNTM_OVER_TAP))
 
+    # contacts along each side
     half, middle = CONTACT // 2, RING_WIDTH // 2
     for start, end, fixed, horizontal in ((left, right, bottom, True), (left, right, top - RING_WIDTH, True),
                                           (bottom + RING_WIDTH, top - RING_WIDTH, left, False),
@@ -323,6 +332,7 @@ def main(design_path, device_folder, output):
                 layout.read(str(Path(device_folder) / f"{name}.gds"))
                 devices[name] = Device(layout, layout.cell(name))
 
+    # ROWS WITH END DUMMIES
     def unit(group):
         entry = groups[group]
         device = devices[device_name(entry["model"], entry["w"], entry["l"])]
@@ -376,6 +386,8 @@ def main(design_path, device_folder, output):
     pring_inner = snap(max(nwell_half + NWELL_TO_PTAP, half(mirror_row) + ROW_TO_RING))
     pring_outer = pring_inner + RING_WIDTH
 
+
+    # rings and wells
     ring(canvas, -pring_outer, 0, pring_outer, pring_top, PSDM)
     for inner, bottom, top_edge in ((pair_inner, pair_bottom, pair_top), (source_inner, source_bottom, source_top)):
         outer = inner + RING_WIDTH
@@ -423,6 +435,7 @@ def main(design_path, device_folder, output):
         lower.reach[net].append(x)
         upper.reach[net].append(x)
 
+    # tracks and vias
     for channel in (mirror_gates, mirror_channel, pair_gates, pair_channel, source_channel, source_gates):
         channel.draw(canvas)
 
@@ -437,6 +450,7 @@ def main(design_path, device_folder, output):
             raise ValueError(f"port {port} has no wire to carry its label")
         canvas.label(places[port][0], port, *places[port][1:])
 
+    # GDS
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(output)
     extent = top.dbbox()

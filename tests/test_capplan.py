@@ -29,7 +29,7 @@ def pieces(plan):
 
 def design_at(tmp_path, a0_db, summing_node):
     text = DESIGN.read_text()
-    text, gains = re.subn(r"(?m)^table = .*\ncorner = .*$", f"a0 = {10 ** (a0_db / 20)!r}", text)
+    text, gains = re.subn(r"(?m)^table = .*\ncorner = .*\ncorners = .*$", f"a0 = {10 ** (a0_db / 20)!r}", text)
     text, nodes = re.subn(r"(?m)^summing_node = 0\.0", f"summing_node = {summing_node!r}", text)
     assert (gains, nodes) == (1, 2)
     path = tmp_path / "filter.toml"
@@ -88,12 +88,13 @@ def test_whole_values_and_undrawable_ones(nominal):
 # NOMINAL MATCH AND CORNERS
 
 def test_realised_values_match_drawable_targets(design_plan):
-    targets = {name: item["realised"] for name, item in design_plan["capacitors"].items()}
+    targets = {name: item["realised"] for name, item in design_plan["capacitors"].items()
+               if name not in capplan.HOLDING}
     plan = capplan.plan(targets)
     for name, item in plan["capacitors"].items():
         assert (item["units"], item["piece_um"]) == (design_plan["capacitors"][name]["units"],
                                                      design_plan["capacitors"][name]["piece_um"])
-        assert abs(item["realised"] / targets[name] - 1) < 1e-5
+        assert abs(item["realised"] / targets[capplan.HOLDING.get(name, name)] - 1) < 1e-5
 
 
 def test_design_values_within_half_a_grid_step(design_plan, nominal):
@@ -174,7 +175,7 @@ def short_piece(plan):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (units_as_text, "C1: units"), (unknown_capacitor, "C9"), (one_site_short, "C7 has"), (short_piece, "C7: piece of 1.500"),
+    (units_as_text, "C1.units"), (unknown_capacitor, "C9"), (one_site_short, "C7 has"), (short_piece, "C7.piece_um: piece of 1.500"),
 ])
 def test_damaged_plan_is_refused(tmp_path, design_plan, damage, message):
     plan = copy.deepcopy(design_plan)

@@ -17,16 +17,23 @@ def subckt(netlist, name):
     return match.group(1).split(), match.group(2)
 
 
+# NETLIST FROM XSCHEM
+
 def test_filter_netlist_holds_every_cell_once():
     subprocess.run(["make", "-s", "netlist"], cwd=ROOT, check=True)
     netlist = (ROOT / "netlist" / "notch_filter.spice").read_text()
+
+    # cell ports
     for name, cell in cells.CELLS.items():
         ports, _ = subckt(netlist, name)
         assert ports == cell["ports"]
+
+    # top cell and its array
     ports, body = subckt(netlist, "notch_filter")
     assert ports == notch.PORTS
     assert len(re.findall(r"^XC\S+ .* sky130_fd_pr__cap_mim_m3_1 ", body, re.M)) == 156
-    # own subcircuits are repeated, never multiplied
+
+    # no m= on own subcircuits
     for line in body.splitlines():
         if line.lower().startswith("x") and "sky130_fd_pr__" not in line:
             assert not re.search(r"\bm=", line), line
@@ -41,6 +48,8 @@ def test_bias_netlist_follows_the_table():
         == sorted(expected)
     assert re.search(rf"^XR1 vss nr vss sky130_fd_pr__res_xhigh_po_0p69 L={cells.BIAS_RESISTOR_UM:g} ", body, re.M)
 
+
+# CELL TABLES AND FILES
 
 def test_clock_phases_have_one_driver_each():
     drivers = {}
@@ -65,4 +74,5 @@ def test_every_generated_file_is_compared_with_its_committed_copy():
     config = (ROOT / "signoff" / "notch_filter.toml").read_text()
     rebuilt = set(re.findall(r'^committed = "xschem/(\S+)"', config, re.M))
     generated = {f"{name}.{ext}" for name in [*cells.CELLS, "notch_filter"] for ext in ("sch", "sym")}
+    generated.add("notch_filter_tb.sch")
     assert generated == rebuilt

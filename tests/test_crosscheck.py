@@ -7,6 +7,8 @@ from wimprew import InputError, crosscheck
 from wimprew.schematic import read_view
 
 ROOT = Path(__file__).parents[1]
+
+# A MADE-UP KIT
 MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
 CARD = """.model {model}__model.{index} pmos
 + epsrox = 3.9
@@ -27,6 +29,8 @@ def fake_kit(root, cgdo=("2.0e-010", "2.0e-010"), overlap="0.5"):
         f".subckt {MODEL} d g s b\n.param l = 1 w = 1 mult = 1\n{cards}.ends\n")
     return root
 
+
+# TOLERANCES
 
 @pytest.mark.parametrize("ratio, good", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
 def test_tolerance_just_past(ratio, good):
@@ -52,12 +56,16 @@ def test_missing_bench_figure_fails():
         crosscheck.compare({"ugf_khz": 100.0}, {"a0_db": 50.0})
 
 
+# BENCH DECK
+
 def test_bench_without_control_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\nv1 a 0 1\n.end\n")
     with pytest.raises(InputError, match="no .control"):
         crosscheck.split_bench(deck)
 
+
+# KIT PARAMETERS
 
 @pytest.mark.parametrize("text, value", [
     ("{2.0e-010*x}", 1.0e-10),
@@ -109,15 +117,19 @@ def test_missing_corner_file_fails(tmp_path):
         crosscheck.gate_parameters("pfet_g5v0d10v5", tmp_path)
 
 
+# BENCH AGAINST HAND FIGURES
+
 def test_bench_against_hand_figures_at_tt(tmp_path):
     subprocess.run(["make", "-s", "netlist"], cwd=ROOT, check=True)
+
+    # every row within its tolerance
     rows = crosscheck.run(bench=ROOT / "bench" / "ota.sp", netlist=ROOT / "netlist" / "ota.spice",
                           view_path=ROOT / "design" / "ota.json", folder=tmp_path)
     assert {row[0] for row in rows} == {"a0_db", "ugf_khz", "cgd_ff", "cin_ff"}
     for name, bench_value, hand_value, error, good in rows:
         assert good, f"{name}: bench {bench_value:.3f}, hand {hand_value:.3f}"
 
-    # a tail held at ac ground would double the hand input capacitance
+    # a tail held at ac ground fails
     cin = next(row for row in rows if row[0] == "cin_ff")
     held = crosscheck.compare({"cin_ff": cin[1]}, {"cin_ff": cin[2] / (1 - crosscheck.TAIL_SHARE)},
                               crosscheck.CAPACITANCE_TOLERANCE)

@@ -11,6 +11,8 @@ ROOT = Path(__file__).parents[1]
 SPEC = ROOT / "design" / "ota.toml"
 
 
+# FIXTURES
+
 @pytest.fixture(scope="session")
 def tables(tmp_path_factory):
     return ota.Tables("sky130", tmp_path_factory.mktemp("gmid"))
@@ -48,7 +50,7 @@ def test_non_positive_load_is_named(tmp_path, value):
 
 
 def test_unknown_device_is_named(tmp_path):
-    with pytest.raises(InputError, match="model: 'pfet_nokit'"):
+    with pytest.raises(InputError, match="choices.input: 'pfet_nokit' is not a device"):
         ota.read_spec(edited(tmp_path, 'input = "pfet_g5v0d10v5"', 'input = "pfet_nokit"'))
 
 
@@ -116,7 +118,7 @@ class MadeUpTables:
         vgs = np.linspace(0.6, 2.5, 200)
         gm_id = np.linspace(25.0, 2.0, 200)
         density = 1e-8 * np.exp(np.linspace(0.0, 6.0, 200))
-        key = (device[0], "nominal" if abs(vds - 1.2) < 1e-6 else "low")
+        key = (device[0], "nominal" if abs(vds - 1.2) < 1e-6 else "low")  # any other bias is a range end
         return {length: Table(device, length, vds, vgs, density, gm_id,
                               np.full(200, self.gds_id[key]), np.full(200, 2e-15)) for length in lengths}
 
@@ -143,8 +145,11 @@ def test_swing_drop_in_both_orders(spec, worse):
         high = drop_gds(drop_worse if worse == "high" else drop_better, 0.03, 0.01)
         return MadeUpTables({**nominal, ("n", "low"): low, ("p", "low"): high})
 
+    # just inside the allowed drop
     view = ota.size(spec, tables_for(allowed - 0.05, 0.2))
     assert math.isclose(view["estimates"]["a0_db"] - min(view["estimates"]["a0_low_db"],
                         view["estimates"]["a0_high_db"]), allowed - 0.05, abs_tol=0.02)
+
+    # just past it
     with pytest.raises(InputError, match="swing drop"):
         ota.size(spec, tables_for(allowed + 0.05, 0.2))

@@ -49,11 +49,13 @@ def test_summing_node_counts_as_an_input():
 
 # OTA CAPACITANCES
 
+CORNERS = ("tt", "ss_cold", "ff_hot", "fs_hot", "sf_cold")
+
+
 def notch_design(tmp_path, cin_ff=188.0, cgd_ff=5.2, changes=None):
     """The worked example's capacitors behind a gain table with OTA capacitances at every corner."""
-    corners = ("tt", "ss_cold", "ff_hot")
-    table = {"a0_db": {corner: 49.7 for corner in corners}, "cin_ff": {corner: cin_ff for corner in corners},
-             "cgd_ff": {corner: cgd_ff for corner in corners}}
+    table = {"a0_db": {corner: 49.7 for corner in CORNERS}, "cin_ff": {corner: cin_ff for corner in CORNERS},
+             "cgd_ff": {corner: cgd_ff for corner in CORNERS}}
     for key, corner, value in changes or ():
         table[key][corner] = value
     (tmp_path / "gain.json").write_text(json.dumps(table))
@@ -147,9 +149,9 @@ def test_corner_check_needs_the_typical_corner_and_its_capacitances():
 
 
 @pytest.mark.parametrize("key, corner, value, message", [
-    ("cin_ff", "ss_cold", float("nan"), "cin_ff: corner ss_cold"),
-    ("cgd_ff", "ff_hot", -1.0, "cgd_ff: corner ff_hot: -1 fF is negative"),
-    ("cgd_ff", "ff_hot", "5.2", "cgd_ff: corner ff_hot"),
+    ("cin_ff", "ss_cold", float("nan"), "cin_ff.ss_cold: must be a finite number"),
+    ("cgd_ff", "ff_hot", -1.0, "cgd_ff.ff_hot: must be at least 0, not -1"),
+    ("cgd_ff", "ff_hot", "5.2", "cgd_ff.ff_hot: must be a number"),
 ])
 def test_bad_ota_capacitance_names_the_corner(tmp_path, key, corner, value, message):
     with pytest.raises(InputError, match=message):
@@ -159,7 +161,7 @@ def test_bad_ota_capacitance_names_the_corner(tmp_path, key, corner, value, mess
 def test_gain_table_without_ota_capacitances_fails(tmp_path):
     path = notch_design(tmp_path)
     (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.7}, "cin_ff": {"tt": 188.0}}))
-    with pytest.raises(InputError, match="no cgd_ff table"):
+    with pytest.raises(InputError, match="cgd_ff: missing"):
         prewarp.read_design(path)
 
 
@@ -169,7 +171,7 @@ def test_corner_missing_from_the_corners_file_fails(tmp_path):
     for key in ("a0_db", "cin_ff", "cgd_ff"):
         table[key]["nokit_corner"] = table[key]["tt"]
     (tmp_path / "gain.json").write_text(json.dumps(table))
-    with pytest.raises(InputError, match="no corner 'nokit_corner'"):
+    with pytest.raises(InputError, match="a0_db.nokit_corner: not a corner of"):
         prewarp.read_design(path)
 
 
@@ -221,15 +223,16 @@ def test_gain_table_errors(tmp_path):
     (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.7, "ss_cold": 0.0}}))
     with pytest.raises(InputError, match="ss_cold"):
         prewarp.read_design(path)
-    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"ss_cold": 49.0}, "cin_ff": {"ss_cold": 188.0},
-                                                    "cgd_ff": {"ss_cold": 5.2}}))
-    with pytest.raises(InputError, match="gain.corner"):
-        prewarp.read_design(path)
-    (tmp_path / "gain.json").write_text(json.dumps({"a0_db": {"tt": 49.671, "ss_cold": 49.547},
-                                                    "cin_ff": {"tt": 188.0, "ss_cold": 190.0},
-                                                    "cgd_ff": {"tt": 5.2, "ss_cold": 5.0}}))
+    table = {key: {corner: value for corner in CORNERS} for key, value in
+             (("a0_db", 49.0), ("cin_ff", 188.0), ("cgd_ff", 5.2))}
+    table["a0_db"]["tt"] = 49.671
+    (tmp_path / "gain.json").write_text(json.dumps(table))
     design = prewarp.read_design(path)
     assert design["gain"]["a0"] == pytest.approx(10 ** (49.671 / 20))
+    del table["a0_db"]["tt"]
+    (tmp_path / "gain.json").write_text(json.dumps(table))
+    with pytest.raises(InputError, match="cin_ff.tt: is not a corner of a0_db"):
+        prewarp.read_design(path)
 
 
 def test_nothing_is_written_on_bad_input(tmp_path):

@@ -8,6 +8,8 @@ import pytest
 
 from wimprew import InputError, psrr, vcvs
 
+# SYNTHETIC RUNS
+
 PERIOD_NS = 120000.0
 TONE_HZ = 1000.0
 AMPLITUDE = 0.1
@@ -42,6 +44,8 @@ def write_run(folder, plus, minus, **changes):
     values = settings(**changes)
     (folder / "settings.txt").write_text(" ".join(f"{name} {value:.10g}" for name, value in values.items()) + "\n")
     period = values["period_ns"] * 1e-9
+
+    # The held value is written only in the last quarter, where the reader picks it.
     for name, samples in (("plus.txt", plus), ("minus.txt", minus)):
         rows = []
         for n, value in enumerate(samples):
@@ -83,6 +87,8 @@ def test_agrees_with_a_plain_dft_over_whole_cycles():
     signal, supply = record(1.0, AMPLITUDE, periods), record(2e-3, RIPPLE, periods, -1.1)
     plus, minus = signal + supply, signal - supply
     found = psrr.figures(plus[psrr.SETTLING:], minus[psrr.SETTLING:], settings(periods=periods), POLES)
+
+    # plain DFT of the supply's share
     difference = (plus - minus)[psrr.SETTLING:] / 2
     n = numpy.arange(len(difference))
     dft = 2 * abs(numpy.sum(difference * numpy.exp(-2j * math.pi * CYCLES * n))) / len(n)
@@ -180,6 +186,8 @@ def test_study_lengths_outside_the_run_fail(tmp_path):
         psrr.study(folder, POLES, counts=(psrr.LEAST_SAMPLES + psrr.SETTLING - 1, 12))
 
 
+# DFT
+
 def tones_only(signal_gain, supply_gain, periods=100):
     """The two records with an offset and no free response, which a DFT over whole cycles reads exactly."""
     signal = record(signal_gain, AMPLITUDE, periods, 0.4, 3e-3)
@@ -214,6 +222,8 @@ def test_dft_fails_on_a_short_record_or_a_tone_without_whole_cycles():
         psrr.dft_figures(plus, minus[:-1], settings(periods=40))
 
 
+# JUDGING THE RECORD LENGTH
+
 @pytest.mark.parametrize("fit, dft, good", [(50.99, 50.0, True), (51.01, 50.0, False),
                                             (50.0, 50.99, True), (50.0, 51.01, False)])
 def test_fit_and_dft_agree_within_one_db_either_way(fit, dft, good):
@@ -240,9 +250,13 @@ def test_study_prints_each_length_and_the_dft(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(psrr, "model_poles", lambda: POLES)
     plus, minus = tones_only(1.0, 2e-3)
     folder = write_run(tmp_path, plus, minus, periods=100)
+
+    # agreeing
     assert psrr.main(["--study", str(folder)]) == 0
     out = capsys.readouterr().out
     assert "shortest within 0.5 dB of the 100-period fit: 9" in out and "ok: the 12-period fit" in out
+
+    # a DFT that disagrees
     monkeypatch.setattr(psrr, "dft_figures", lambda *args: {"psrr_1khz_db": 60.0, "signal_gain": 1.0,
                                                             "supply_gain": 1e-3, "samples": 75})
     assert psrr.main(["--study", str(folder)]) == 1

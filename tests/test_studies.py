@@ -10,6 +10,7 @@ from wimprew import InputError, blocks, capplan, charge, transient
 ROOT = Path(__file__).parents[1]
 PLAN = ROOT / "tests" / "cases" / "notch" / "plan.json"
 
+# rows that meet every own target
 CLOCK_ROW = {"corner": "tt", "lead1_ns": 30.0, "lead2_ns": 30.0, "gap12_ns": 200.0, "gap21_ns": 200.0,
              "skew_ns": 2.0, "iddd_ua": 0.4}
 BIAS_ROW = {"corner": "tt", "iout1_ua": 1.0, "iout2_ua": 1.0, "own_ua": 2.3,
@@ -112,6 +113,8 @@ def test_notch_needs_all_three_tones():
         transient.notch_from_tones(line_through(50.0)[:2])
 
 
+# FILTER DECK AND STEADY STATE
+
 def test_quiet_rails_carry_no_pulse():
     assert "pulse" not in transient.supplies(0.0)
     assert transient.supplies(0.1).count("pulse") == 2
@@ -137,6 +140,8 @@ def test_state_cards_scale_the_steady_state_by_the_deck_amplitude():
     values = capplan.realised_values(capplan.read_plan(ROOT / "design" / "plan.json"))
     gain, fs_hz, amplitude = 306.26, 8333.3333, 0.1
     text = transient.state_text(values, gain, fs_hz, 1000.0)
+
+    # every node, scaled by the deck's amplitude
     cards = re.findall(r"^\.ic v\((\S+)\)=\{1\.2\+amplitude\*\((\S+)\)\}$", text, re.M)
     expected = transient.steady_state(values, gain, fs_hz, 1000.0, amplitude=amplitude)
     assert {node for node, _ in cards} == set(expected)
@@ -157,11 +162,15 @@ def fake_solver_runs(monkeypatch, step=0.0, samples=True, log=True):
 
     def run_timed(deck, folder):
         folder = Path(folder)
+
+        # solver line
         klu = "klu" in deck
         periods = int(re.search(r"\bperiods=(\d+)", (folder / "params.sp").read_text()).group(1))
         if log:
             solver = "KLU" if klu else "SPARSE 1.3"
             (folder / "run.out").write_text(f"Using {solver} as Direct Linear Solver\n")
+
+        # samples every quarter period
         if samples:
             tclk = 1 / DESIGN["fs_hz"]
             last = 4 * periods - 1
@@ -194,6 +203,8 @@ def test_solver_run_without_its_solver_line_fails(monkeypatch, tmp_path):
     with pytest.raises(InputError, match="KLU"):
         transient.solver_comparison(json.loads(PLAN.read_text()), DESIGN, "unused", tmp_path)
 
+
+# COMMAND LINE
 
 def test_tone_capacitances_need_a_gain_table(tmp_path, capsys):
     from wimprew import cli

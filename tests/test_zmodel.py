@@ -4,14 +4,17 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wimprew import InputError, prewarp, vcvs, zmodel
+from wimprew import InputError, cli, prewarp, vcvs, zmodel
 
 FS = 8333.3333
 IDEAL = dict(C1=26.277786, C2=26.277786, C3=1.0, C4=1.0095594, C5=1.0, C6=1.0, C7=26.779371, Ch1=1.0)
 PREWARPED = dict(IDEAL, C1=25.987907, C2=25.732571)
 WORKED = Path(__file__).parent / "cases" / "prewarp" / "worked_example.toml"
 BENCH = Path(__file__).parents[1] / "bench" / "vcvs"
+PAPER = Path(__file__).parent / "fixtures" / "fgi_paper_tables.txt"
 
+
+# BIQUAD AND ALPHA FORMS
 
 def test_ideal_values_give_the_notch_at_50_hz():
     for response in (zmodel.Response(zmodel.biquad_network(IDEAL, 1e12, 1e12), FS),
@@ -56,13 +59,40 @@ def test_worked_example_at_gain_100_beside_the_paper():
     assert circuit["notch_hz"] == pytest.approx(50.0, rel=5e-4)
 
 
+# THE PAPER'S TABLES
+
 def test_paper_table_reader(tmp_path):
     path = tmp_path / "paper.txt"
     path.write_text("in Fig. 2\t49.7\t-0.5\t-31\t-30\n92\t49.9\t-0.04\t-72\t-60\n")
-    with pytest.raises(InputError, match="expected 2 rows"):
+    with pytest.raises(InputError, match="expected 2 rows of Table 1"):
         zmodel.paper_tables(path)
     with pytest.raises(InputError, match="missing"):
         zmodel.paper_tables(tmp_path / "none.txt")
+
+
+def test_paper_tables_print_plain_numbers(capsys):
+    table1, table2 = zmodel.paper_tables(PAPER)
+    assert [len(fields) for _, fields in table1 + table2] == [4] * 5
+    assert [float(field) for field in dict(table2)[100]] == [50.00009, 1.8e-4, -74.004, -74.002]
+
+    # the printed paper rows
+    cli.paper_comparison(prewarp.read_design(WORKED), PAPER)
+    printed = [line.split("paper:")[1].split() for line in capsys.readouterr().out.splitlines() if "paper:" in line]
+    assert len(printed) == 4
+    for fields in printed:
+        assert len(fields) == 4
+        assert all(math.isfinite(float(field)) for field in fields)
+
+
+def test_garbled_paper_row_is_refused(tmp_path):
+    # an unclosed exponent in row 108
+    lines = PAPER.read_text().splitlines()
+    row = next(index for index, line in enumerate(lines) if line.startswith("108\t"))
+    lines[row] = lines[row].replace("-75.37", "-75.3$7^{")
+    path = tmp_path / "paper.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match="Table 2, row 108"):
+        zmodel.paper_tables(path)
 
 
 # VCVS BENCHES
@@ -82,9 +112,11 @@ def test_zmodel_matches_ngspice_with_the_ota_capacitances(tmp_path, cgd_ff):
     assert result["attenuation_db"] == pytest.approx(result["model_attenuation_db"], abs=1.0)
     plain = zmodel.notch(zmodel.Response(zmodel.biquad_network(PREWARPED, 100.0, 100.0, cin=cin), FS))[0]
     if cgd_ff == 50.0:
-        # the gate-drain capacitance pulls the notch down on the bench as in the model
+        # notch pulled down on both
         assert result["notch_hz"] < plain - 0.5 and result["model_notch_hz"] < plain - 0.5
 
+
+# THE OTA'S CAPACITANCES
 
 @pytest.mark.parametrize("kind, c, k_sum, k_hold", [
     ("nagaraj86", "C1", 2.0 / 26.277786, 1.0 / 26.277786),
@@ -105,6 +137,8 @@ def test_ota_capacitances_must_not_be_negative():
     with pytest.raises(InputError, match="cin of v2"):
         zmodel.integrator_network("ki89", IDEAL, 100.0, cin=float("nan"))
 
+
+# INTEGRATORS ALONE
 
 def test_nagaraj_bench_has_the_circuit_alpha(tmp_path):
     result = vcvs.integrator("nagaraj86", 30.0, IDEAL, FS, 60, tmp_path, bench=BENCH)

@@ -7,13 +7,15 @@ from .inputs import write_json
 BENCH = Path("bench/cells")
 RAMPS = (1e-6, 10e-3)
 
-# Own targets of the clock generator, in ns, at every corner
+# clock generator targets, ns
 LEAD_NS = (10.0, 100.0)
 GAP_NS = (80.0, 500.0)
 SKEW_NS = 5.0
-# Bias: start-up within 10 % of the operating point 2 ms after the rail is up
-START_RATIO = (0.9, 1.1)
 
+START_RATIO = (0.9, 1.1)  # bias current 2 ms after the ramp over its operating point
+
+
+# RUNNING A CELL BENCH
 
 def run_bench(name, corner_name, params, folder, netlist, limits=LIMITS, bench=BENCH):
     folder = Path(folder)
@@ -29,6 +31,8 @@ def need(found, names, where):
         raise InputError(f"{where}: no {', '.join(missing)} in the output")
     return [found[name] for name in names]
 
+
+# BIAS AND CLOCK GENERATOR
 
 def bias(corner_name, folder, netlist, **paths):
     """Output currents at the operating point and 2 ms after each ramp, and the bias's own current."""
@@ -63,9 +67,13 @@ def clock(corner_name, fs_hz, folder, netlist, **paths):
     }
 
 
+# OWN TARGETS AND REPORT
+
 def judge(bias_rows, clock_rows):
     """Every own target that a corner misses, as text."""
     misses = []
+
+    # clock generator
     for row in clock_rows:
         for key, (low, high) in (("lead1_ns", LEAD_NS), ("lead2_ns", LEAD_NS), ("gap12_ns", GAP_NS),
                                  ("gap21_ns", GAP_NS)):
@@ -73,6 +81,8 @@ def judge(bias_rows, clock_rows):
                 misses.append(f"clockgen {row['corner']}: {key} {row[key]:.1f} outside {low:g} to {high:g}")
         if row["skew_ns"] > SKEW_NS:
             misses.append(f"clockgen {row['corner']}: skew_ns {row['skew_ns']:.2f} above {SKEW_NS:g}")
+
+    # bias start
     for row in bias_rows:
         for ramp in RAMPS:
             ratio = row[f"start_ratio_{ramp:g}"]
@@ -85,6 +95,8 @@ def study(fs_hz, netlist, folder, limits=LIMITS):
     names = list(corners(limits))
     bias_rows = [bias(name, folder, netlist, limits=limits) for name in names]
     clock_rows = [clock(name, fs_hz, folder, netlist, limits=limits) for name in names]
+
+    # tables
     print(f"{'corner':8s} {'iout1':>7s} {'iout2':>7s} {'own':>6s} {'start 1us':>9s} {'start 10ms':>10s}")
     for row in bias_rows:
         print(f"{row['corner']:8s} {row['iout1_ua']:7.3f} {row['iout2_ua']:7.3f} {row['own_ua']:6.2f} "
@@ -93,6 +105,8 @@ def study(fs_hz, netlist, folder, limits=LIMITS):
     for row in clock_rows:
         print(f"{row['corner']:8s} {row['lead1_ns']:6.1f} {row['lead2_ns']:6.1f} {row['gap12_ns']:6.1f} "
               f"{row['gap21_ns']:6.1f} {row['skew_ns']:5.2f} {row['iddd_ua']:6.3f}")
+
+    # misses and report
     misses = judge(bias_rows, clock_rows)
     for miss in misses:
         print("miss: " + miss)

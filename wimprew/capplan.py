@@ -1,20 +1,10 @@
-"""Capacitor plan: whole MiM units, at most one odd piece per capacitor, and a common-centroid site map.
-
-The array's sites are paired by point reflection through its centre. The single items (an odd
-leftover unit, a piece) take the pairs nearest the centre: capacitors with one single item come
-first, the centre site going to the first of them when the array has one, and a capacitor with two
-(a leftover unit and a piece) takes both sites of one pair. The remaining pairs go from the centre
-outwards, each to the capacitor that has placed the smallest share of its unit pairs so far, so that
-every capacitor spreads over the whole array; left-over sites and a one-site ring are dummies.
-"""
-
 import functools
 import math
 import re
 from pathlib import Path
 
 from . import InputError
-from .inputs import Fields, read_json, write_json
+from .inputs import Fields, is_number, read_json, write_json
 from .kit import folder as kit_root_folder
 from .spice import NUMBER
 
@@ -43,7 +33,11 @@ LONGEST_UM = 30.0
 # Ki-89 holding capacitor, drawn on its own as a copy of the prewarped integrating one
 HOLDING = {"Ch2": "C2"}
 DUMMY = "dummy"
-GENERATED = "by wimprew plan (wimprew.capplan) from the prewarped values; renew with wimprew plan, do not edit"
+PLAN_KEYS = ("generated", "model", "parameters", "parameters_from", "unit", "grid_um", "threshold", "capacitors",
+             "array", "map")
+CAPACITOR_KEYS = ("value", "units", "piece_um", "realised")
+PREWARP_KEYS = ("source", "a0", "corner", "integrators", "ota", "corner_check", "zmodel", "values", "paper")
+GENERATED = "by wimprew plan (wimprew.capplan) from the prewarped values; renew with make renew, do not edit"
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -239,7 +233,10 @@ def check_length(name, length):
 # SPLIT INTO UNITS
 
 def split(name, value, parameters):
-    """Whole units and the piece length (None without one) for a value in units."""
+    """Whole units and the piece length (None without one) for a value in units.
+
+    A fraction under the threshold is drawn as one lengthened unit of 1 + fraction.
+    """
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
         raise InputError(f"{name}: {value!r} is not a capacitor value above 0")
     unit = capacitance(UNIT_UM, UNIT_UM, parameters)
@@ -260,13 +257,12 @@ def split(name, value, parameters):
     return units, piece
 
 
-def with_holding(values):
+def with_holding(values, where="values"):
     values = dict(values)
     for holding, source in HOLDING.items():
-        if holding not in values:
-            if source not in values:
-                raise InputError(f"values: {source} is missing, {holding} is drawn as a copy of it")
-            values[holding] = values[source]
+        if source not in values:
+            raise InputError(f"{where}.{source}: missing, {holding} is drawn as a copy of it")
+        values[holding] = values[source]
     return values
 
 
@@ -277,7 +273,14 @@ def sites_of(item):
 
 
 def fill(capacitors, rows, columns):
-    """Common-centroid map of rows x columns sites, or None when the items do not fit."""
+    """Common-centroid map of rows x columns sites, or None when the items do not fit.
+
+    Sites are paired by point reflection through the centre. The single items (an odd unit, a
+    piece) take the pairs nearest the centre, smallest capacitor first, and the centre site when the
+    array has one. A capacitor with two single items takes both sites of one pair. The unit pairs
+    then go outwards, each to the capacitor that has placed the smallest share of its pairs so far,
+    so that every capacitor spreads over the whole array. Left-over sites are dummies.
+    """
     centre = ((rows - 1) / 2, (columns - 1) / 2)
     order = sorted(((r, c) for r in range(rows) for c in range(columns)),
                    key=lambda site: ((site[0] - centre[0]) ** 2 + (site[1] - centre[1]) ** 2, site))
@@ -344,15 +347,20 @@ def site_map(capacitors):
 
 # PLAN
 
-def plan(values, kit_root=None):
+def plan(values, kit_root=None, where="values"):
     """The units, pieces and site map of every capacitor; raises before anything is written."""
+    from .notch import CAPACITOR_NETS
+    for name in values:
+        if name not in CAPACITOR_NETS or name in HOLDING:
+            known = ", ".join(name for name in CAPACITOR_NETS if name not in HOLDING)
+            raise InputError(f"{where}.{name}: not a capacitor of the filter's schematic ({known})")
     folder = kit_folder(kit_root)
     check_model(folder)
     parameters = nominal_parameters(folder)
     unit = capacitance(UNIT_UM, UNIT_UM, parameters)
     capacitors = {}
-    for name, value in with_holding(values).items():
-        units, piece = split(name, value, parameters)
+    for name, value in with_holding(values, where).items():
+        units, piece = split(f"{where}.{name}", value, parameters)
         capacitors[name] = {"value": value, "units": units, "piece_um": piece,
                             "realised": realised(units, piece, parameters) / unit}
     rows = site_map(capacitors)
@@ -391,39 +399,32 @@ def corner_errors(plan, numerator, denominator, kit_root=None):
 
 # VIEW
 
-def is_number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float))
-
-
 def check(plan, where="plan"):
     """Refuse a plan whose fields, pieces or map do not hold together."""
     if not isinstance(plan, dict):
         raise InputError(f"{where}: must be a JSON object")
-    for key in ("generated", "parameters", "unit", "capacitors", "map"):
-        if key not in plan:
-            raise InputError(f"{where}: {key} is missing")
-    parameters = plan["parameters"]
-    if not isinstance(parameters, dict) or not all(is_number(parameters.get(name)) for name in PARAMETERS):
-        raise InputError(f"{where}: parameters must give {', '.join(PARAMETERS)} as numbers")
-    unit = plan["unit"]
-    if not isinstance(unit, dict) or not all(is_number(unit.get(key)) for key in ("w_um", "l_um", "value_ff")):
-        raise InputError(f"{where}: unit must give w_um, l_um and value_ff as numbers")
+    fields = Fields(plan, source=where).only(*PLAN_KEYS)
+    fields.text("generated")
+    fields.value("map")
+    for key, names in (("parameters", PARAMETERS), ("unit", ("w_um", "l_um", "value_ff"))):
+        table = fields.table(key).only(*names)
+        for name in names:
+            table.number(name)
 
+    from .notch import CAPACITOR_NETS
+    capacitors = fields.table("capacitors")
+    if not capacitors.data:
+        fields.fail("capacitors", "empty")
+    for name in capacitors.data:
+        if name not in CAPACITOR_NETS:
+            capacitors.fail(name, "not a capacitor of the filter's schematic")
+        item = capacitors.table(name).only(*CAPACITOR_KEYS)
+        item.number("value", above=0.0)
+        item.number("realised", above=0.0)
+        item.count("units", low=0)
+        if item.value("piece_um") is not None:
+            check_length(item.where("piece_um"), item.number("piece_um"))
     capacitors = plan["capacitors"]
-    if not isinstance(capacitors, dict) or not capacitors:
-        raise InputError(f"{where}: capacitors must be a non-empty table")
-    for name, item in capacitors.items():
-        if not isinstance(item, dict):
-            raise InputError(f"{where}: {name} must be a table")
-        units, piece = item.get("units"), item.get("piece_um")
-        if not is_number(item.get("value")) or not is_number(item.get("realised")):
-            raise InputError(f"{where}: {name}: value and realised must be numbers")
-        if isinstance(units, bool) or not isinstance(units, int) or units < 0:
-            raise InputError(f"{where}: {name}: units must be a whole number, not {units!r}")
-        if piece is not None:
-            if not is_number(piece):
-                raise InputError(f"{where}: {name}: piece_um must be a number or null, not {piece!r}")
-            check_length(f"{where}: {name}", piece)
 
     rows = plan["map"]
     if (not isinstance(rows, list) or not rows or not all(isinstance(row, list) for row in rows)
@@ -452,13 +453,13 @@ def write(plan, path):
 
 
 def read_plan(path):
-    return check(read_json(path, "plan"), f"plan {path}")
+    return check(read_json(path), str(path))
 
 
 def read_values(path):
     """The prewarped capacitor values of the view `wimprew prewarp` writes."""
-    data = read_json(path, "prewarp")
+    data = read_json(path)
     if not isinstance(data, dict):
-        raise InputError(f"prewarp: {path} must be a JSON object")
-    table = Fields(data, f"prewarp {path}: ").table("values")
+        raise InputError(f"{path}: must be a JSON object, not {type(data).__name__}")
+    table = Fields(data, source=path).only(*PREWARP_KEYS).table("values")
     return {name: table.number(name, above=0.0) for name in table.data}

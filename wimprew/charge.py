@@ -6,11 +6,13 @@ from .inputs import load, write_json
 
 BENCH = Path("bench/charge")
 LIMITS = Path("signoff/notch_filter.limits.toml")
-GAIN = 1e4              # VCVS gain of the charge-injection benches
+GAIN = 1e4              # DC gain of the benches' one-pole op-amp
 STEP = 0.1              # V, each sign in turn
 PERIODS = 16
 JOBS = 2                # ngspice runs at once, one thread each
 
+
+# CORNERS AND DECKS
 
 def corners(limits=LIMITS):
     """The locked corners by name, with process, supply and temperature."""
@@ -38,12 +40,16 @@ def deck(bench_file, corner, netlist, options=spice.OPTIONS):
     return f"{title}\n" + corner_header(corner, options) + f".include {Path(netlist).resolve()}\n" + body
 
 
+# EFFECTIVE CAPACITORS
+
 def step_run(kind, corner, values, unit_ff, amplitude, folder, netlist, periods=PERIODS, bench=BENCH):
     """Per-period increment of one integrator with the filter's switches, for one input level."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     fs_hz = values["fs_hz"]
     params = {"fs": fs_hz, "amplitude": amplitude, "periods": periods, "unit": unit_ff * 1e-15}
+
+    # Each hold is read a quarter period after it closes (end of phase 2 or of phase 1).
     if kind == "nagaraj86":
         params.update(gain1=GAIN, c1=values["C1"], ch1=values["Ch1"], c5=values["C5"], c6=values["C6"])
         name, offset = "nagaraj.sp", 1.25
@@ -52,14 +58,17 @@ def step_run(kind, corner, values, unit_ff, amplitude, folder, netlist, periods=
         name, offset = "ki89.sp", 1.75
     else:
         raise InputError(f"charge: unknown kind {kind!r}")
+
+    # run
     vcvs.write_params(folder, params)
     samples_file = folder / "samples.txt"
     samples_file.unlink(missing_ok=True)
     spice.run(deck(Path(bench) / name, corner, netlist), folder)
+
+    # fit past the start
     table = vcvs.read_samples(samples_file)
     period = 1 / fs_hz
     samples = vcvs.pick(table, 0, [(n + offset) * period for n in range(periods - 2)], fs_hz)
-    # the first periods carry the start from the operating point
     beta, g, residual = vcvs.fit_integrator(samples[2:])
     return g, residual
 
@@ -74,17 +83,24 @@ def effective(kind, corner_name, values, unit_ff, folder, netlist, limits=LIMITS
         return step_run(kind, corner, values, unit_ff, amplitude, folder / f"{kind}_{corner_name}_{sign}",
                         netlist, bench=bench)[0]
 
+    # both step signs
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         rising, falling = pool.map(one, (STEP, -STEP))
+
+    # half the difference over the charge model
     alpha, _ = zmodel.step_alpha_beta(kind, values, GAIN)
     if kind == "nagaraj86":
         ideal, sign = values["C6"] / values["C1"], -1.0
     else:
         ideal, sign = values["C3"] / values["C2"], 1.0
     measured = sign * (rising - falling) / (2 * STEP * alpha)
+
+    # offset from the mean
     offset = (rising + falling) / 2
     return {"kind": kind, "corner": corner_name, "error": measured / ideal - 1, "offset_v_per_period": offset}
 
+
+# STUDY
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMIT = 2e-4            # effective C3 and C6 against their drawn values

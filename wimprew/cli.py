@@ -8,17 +8,22 @@ from .inputs import write_json
 from .spice import SimulationError
 
 
+# SIZING AND PLAN
+
 def command_size(arguments):
     """OTA, prewarp at the typical A0, capacitor plan and schematics; written only when all succeed."""
+    # inputs before the slow sizing
     spec = ota.read_spec(arguments.spec)
-    view = ota.size(spec, ota.Tables(spec["kit"], arguments.cache))
     design = prewarp.read_design(arguments.design)
     result = prewarped(design)
-    plan = capplan.plan(result["values"])
+    prewarp.refuse_flagged(result, design["gain"])
+    view = ota.size(spec, ota.Tables(spec["kit"], arguments.cache))
+    plan = capplan.plan(result["values"], where=f"{design['path']}: prewarped values")
     kit_symbols = capplan.kit_folder() / "libs.tech/xschem/sky130_fd_pr"
     ota_files = schematic.ota_files(view)
-    files = {**ota_files, **notch.files(plan, kit_symbols, ota_files["ota.sym"])}
+    files = {**ota_files, **notch.files(plan, kit_symbols, ota_files["ota.sym"], design["fs_hz"])}
 
+    # outputs
     ota.write(view, arguments.view)
     prewarp.write(result, arguments.prewarp)
     capplan.write(plan, arguments.plan)
@@ -36,7 +41,7 @@ def command_size(arguments):
 
 
 def command_plan(arguments):
-    plan = capplan.plan(capplan.read_values(arguments.prewarp))
+    plan = capplan.plan(capplan.read_values(arguments.prewarp), where=f"{arguments.prewarp}: values")
     capplan.write(plan, arguments.out)
     for name, entry in plan["capacitors"].items():
         piece = f" + {entry['piece_um']:g} um" if entry["piece_um"] is not None else ""
@@ -51,6 +56,8 @@ def command_gain(arguments):
         print(f"{corner:10s} {value:8.3f} dB  cin {table['cin_ff'][corner]:8.3f} fF  cgd {table['cgd_ff'][corner]:7.3f} fF")
     print(f"lowest: {table['lowest']}")
 
+
+# PREWARP
 
 def print_prewarp(design, result):
     print(f"A0 {result['a0']:.2f} ({design['gain']['corner'] or 'given'}), from {design['path']}")
@@ -130,9 +137,12 @@ def command_prewarp(arguments):
     design = prewarp.read_design(arguments.design)
     result = prewarped(design)
     print_prewarp(design, result)
+    prewarp.refuse_flagged(result, design["gain"])
     result["paper"] = paper_comparison(design, arguments.paper)
     prewarp.write(result, arguments.out)
 
+
+# BENCHES AND STUDIES
 
 def command_vcvs(arguments):
     report = vcvs.study(arguments.design, arguments.runs, arguments.periods)
@@ -193,10 +203,13 @@ def command_solver(arguments):
     transient.solver_comparison(capplan.read_plan(arguments.plan), design, arguments.netlist, arguments.runs)
 
 
+# COMMAND LINE
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wimprew")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    # sizing
     sizing = commands.add_parser("size", help="size the OTA, prewarp, plan the capacitors, write the schematics")
     sizing.add_argument("--spec", default="design/ota.toml")
     sizing.add_argument("--design", default="design/filter.toml")
@@ -221,6 +234,7 @@ def main(argv=None):
     reader.add_argument("--out", default="build/design/ota_gain.json")
     reader.set_defaults(run=command_gain)
 
+    # prewarp and bench inputs
     warp = commands.add_parser("prewarp", help="prewarp the integrating capacitors and print the z-model figures")
     warp.add_argument("--design", default="design/filter.toml")
     warp.add_argument("--out", default="build/design/prewarp.json")
@@ -234,6 +248,7 @@ def main(argv=None):
     state.add_argument("--out", required=True)
     state.set_defaults(run=command_state)
 
+    # studies
     bench = commands.add_parser("vcvs", help="run the VCVS benches of the integrators and the biquad")
     bench.add_argument("--design", default="design/filter.toml")
     bench.add_argument("--runs", default="build/vcvs")
@@ -267,6 +282,7 @@ def main(argv=None):
     solver.add_argument("--runs", default="build/solver")
     solver.set_defaults(run=command_solver)
 
+    # run
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

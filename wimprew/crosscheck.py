@@ -21,6 +21,8 @@ TAIL_SHARE = 0.5  # of vinn, seen on the tail with vinp held
 OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
+# DECKS
+
 def split_bench(path):
     text = Path(path).read_text()
     title, _, rest = text.partition("\n")
@@ -34,6 +36,8 @@ def compose(title, body, netlist, kit_name="sky130", process="tt", temp=27, vdd=
     return (f"{title}\n" + spice.header(kit_name, process, temp, vdd)
             + f".include {Path(netlist).resolve()}\n" + body)
 
+
+# OUTPUT BRANCH
 
 def operating_point_deck(bench, netlist, view):
     title, _, circuit = split_bench(bench)
@@ -82,7 +86,7 @@ def evaluate(text, lookup, where):
             return -value(node.operand)
         if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
             left = value(node.left)
-            # A mismatch term that MC_MM_SWITCH = 0 switches off is skipped, so its AGAUSS is never needed
+            # A mismatch term that MC_MM_SWITCH = 0 turns off is skipped, so its AGAUSS is never needed.
             if left == 0 and isinstance(node.op, ast.Mult):
                 return 0.0
             return OPERATORS[type(node.op)](left, value(node.right))
@@ -105,6 +109,8 @@ def gate_parameters(device, kit_root=None, corner=CORNER):
     corner_path = folder / CARDS / f"{model}__{corner}_discrete.corner.spice"
     where = capplan.relative(corner_path, folder)
     settings = {name.lower(): float(value) for name, value in spice.GLOBALS.items()}
+
+    # corner parameters and included cards
     written = {}
     cards = []
     for line in capplan.statements(corner_path):
@@ -126,6 +132,7 @@ def gate_parameters(device, kit_root=None, corner=CORNER):
             raise InputError(f"kit: {name} is not set in {where}")
         return capplan.spice_value(name, written[name], where)
 
+    # the same four values in every bin
     if not cards:
         raise InputError(f"kit: {where} includes no {model} model cards")
     values = {}
@@ -176,13 +183,19 @@ def compare(bench_values, hand, tolerance=TOLERANCE):
 
 def run(bench="bench/ota.sp", netlist="netlist/ota.spice", view_path="design/ota.json", folder="build/crosscheck"):
     view = read_view(view_path)
+
+    # bench and operating point
     title, body, _ = split_bench(bench)
     bench_values = spice.figures(spice.run(compose(title, body, netlist), Path(folder) / "bench"))
     deck, saved = operating_point_deck(bench, netlist, view)
     point = spice.figures(spice.run(deck, Path(folder) / "op"))
+
+    # against the hand figures
     return (compare(bench_values, hand_figures(point, saved, view))
             + compare(bench_values, capacitance_figures(view), CAPACITANCE_TOLERANCE))
 
+
+# COMMAND
 
 def main():
     rows = run()

@@ -11,6 +11,8 @@ CAPACITANCES = ("cin_ff", "cgd_ff")  # fF, as the ota bench prints them
 FIGURES = (GAIN,) + CAPACITANCES
 
 
+# READING THE RUN LOGS
+
 def pattern(figure):
     return re.compile(rf"^\s*{figure}\s*="), re.compile(rf"^\s*{figure}\s*=\s*({NUMBER})\s*$")
 
@@ -54,6 +56,8 @@ def read_log(path, corner):
             raise InputError(f"corner {corner}: {figure} of {values[figure]:g} fF is negative")
     return values
 
+
+# GAIN TABLE
 
 def table(values, source):
     """A0 and the input capacitances per corner, with the corner of the lowest gain."""

@@ -13,6 +13,8 @@ QUANTITIES = ("id", "gm", "gds", "cgg")
 FLOOR_CURRENT = 1e-10  # A, below this the model's leakage terms take over
 
 
+# ONE TABLE
+
 @dataclass
 class Table:
     """One device at one length, swept in |Vgs| at fixed |Vds| and |Vsb|."""
@@ -44,6 +46,8 @@ class Table:
         return self._pick(np.log(self.id_per_width), np.log(id_per_width), "log Id/W")
 
 
+# SWEEP
+
 def deck(kit_name, device, lengths, process, temp, vds, vsb):
     model = device_model(kit_name, device)
     sign = 1 if kit(kit_name)["devices"][device] == "n" else -1
@@ -62,6 +66,8 @@ def tables(kit_name, device, lengths, process="tt", temp=27, vds=1.0, vsb=0.0, c
     """Generate (or reuse) the tables of one device at several lengths with ngspice."""
     lengths = [float(length) for length in lengths]
     text = deck(kit_name, device, lengths, process, temp, vds, vsb)
+
+    # cached by the deck's hash
     key = hashlib.sha1(text.encode()).hexdigest()[:12]
     folder = Path(cache) / f"{device}_{process}_{key}"
     data = folder / "table.dat"
@@ -69,6 +75,8 @@ def tables(kit_name, device, lengths, process="tt", temp=27, vds=1.0, vsb=0.0, c
         spice.run(text, folder)
     return parse(data, device, lengths, vds)
 
+
+# READING THE SWEEP
 
 def parse(path, device, lengths, vds):
     path = Path(path)
@@ -78,6 +86,8 @@ def parse(path, device, lengths, vds):
         raw = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise InputError(f"{path}: gm/Id table cannot be read ({error})") from None
+
+    # wrdata writes the sweep beside every vector
     width = 2 * len(QUANTITIES) * len(lengths)
     if raw.shape[1] != width or raw.shape[0] < 20:
         raise InputError(f"{path}: gm/Id table has {raw.shape[1]} columns and {raw.shape[0]} rows,"
@@ -91,7 +101,7 @@ def parse(path, device, lengths, vds):
         if on.sum() < 10:
             raise InputError(f"{path}: L = {length:g} um has no conducting rows")
 
-        # Keep only the strong side of the gm/Id peak, where gm/Id falls with Vgs.
+        # strong side of the gm/Id peak, where it falls with Vgs
         peak = np.flatnonzero(on)[np.argmax(gm[on] / current[on])]
         keep = np.arange(len(vgs)) >= peak
         result[length] = Table(

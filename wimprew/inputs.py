@@ -1,9 +1,13 @@
 import json
+import math
+import os
 import tomllib
 from pathlib import Path
 
 from . import InputError
 
+
+# FILES
 
 def load(path):
     path = Path(path)
@@ -15,67 +19,123 @@ def load(path):
         raise InputError(f"{path}: cannot be read as TOML ({error})") from None
 
 
-def read_json(path, what):
+class _Pairs(list):
+    """An object's key-value pairs as read, before duplicates are looked for."""
+
+
+def _tree(value, path, place):
+    if isinstance(value, _Pairs):
+        table = {}
+        for key, item in value:
+            where = f"{place}.{key}" if place else key
+            if key in table:
+                raise InputError(f"{path}: {where}: given twice")
+            table[key] = _tree(item, path, where)
+        return table
+    if isinstance(value, list):
+        return [_tree(item, path, f"{place}[{index}]") for index, item in enumerate(value)]
+    return value
+
+
+def read_json(path, what=None):
+    """JSON with every key once; NaN and Infinity are read, for the readers to refuse by key."""
     path = Path(path)
     if not path.is_file():
-        raise InputError(f"{what}: {path} is missing")
+        raise InputError(f"{path}: file is missing" + (f" ({what})" if what else ""))
     try:
-        return json.loads(path.read_text())
+        data = json.loads(path.read_text(), object_pairs_hook=_Pairs)
     except json.JSONDecodeError as error:
-        raise InputError(f"{what}: {path} cannot be read as JSON ({error})") from None
-
-
-class Fields:
-    """Typed access to one table of an input file; every error names the field."""
-
-    def __init__(self, data, prefix=""):
-        self.data = data
-        self.prefix = prefix
-
-    def _raw(self, key):
-        if key not in self.data:
-            raise InputError(f"{self.prefix}{key}: missing")
-        return self.data[key]
-
-    def table(self, key):
-        value = self._raw(key)
-        if not isinstance(value, dict):
-            raise InputError(f"{self.prefix}{key}: must be a table")
-        return Fields(value, f"{self.prefix}{key}.")
-
-    def number(self, key, low=None, above=None):
-        value = self._raw(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise InputError(f"{self.prefix}{key}: must be a number, not {value!r}")
-        if above is not None and not value > above:
-            raise InputError(f"{self.prefix}{key}: must be above {above:g}, not {value:g}")
-        if low is not None and value < low:
-            raise InputError(f"{self.prefix}{key}: must be at least {low:g}, not {value:g}")
-        return float(value)
-
-    def count(self, key, low=1):
-        value = self._raw(key)
-        if isinstance(value, bool) or not isinstance(value, int) or value < low:
-            raise InputError(f"{self.prefix}{key}: must be a whole number of at least {low}, not {value!r}")
-        return value
-
-    def text(self, key):
-        value = self._raw(key)
-        if not isinstance(value, str) or not value:
-            raise InputError(f"{self.prefix}{key}: must be a name, not {value!r}")
-        return value
-
-    def numbers(self, key, above=0.0):
-        value = self._raw(key)
-        if not isinstance(value, list) or not value:
-            raise InputError(f"{self.prefix}{key}: must be a list of numbers")
-        for item in value:
-            if isinstance(item, bool) or not isinstance(item, (int, float)) or not item > above:
-                raise InputError(f"{self.prefix}{key}: {item!r} must be a number above {above:g}")
-        return [float(item) for item in value]
+        raise InputError(f"{path}: cannot be read as JSON ({error})") from None
+    return _tree(data, path, "")
 
 
 def write_json(data, path):
+    """Written beside the target first and renamed, so a failed write leaves the old file."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=2) + "\n")
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=2, allow_nan=False) + "\n")
+    os.replace(partial, path)
+
+
+# TYPED FIELDS
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+class Fields:
+    """Typed access to one table of an input file; every error names the file, the table and the key."""
+
+    def __init__(self, data, prefix="", source=None):
+        self.data = data
+        self.prefix = prefix
+        self.source = source
+
+    def where(self, key=""):
+        place = f"{self.prefix}{key}".rstrip(".") or "top level"
+        return f"{self.source}: {place}" if self.source is not None else place
+
+    def fail(self, key, message):
+        raise InputError(f"{self.where(key)}: {message}")
+
+    def only(self, *keys):
+        """Refuse any key outside keys, so a misspelled one is never ignored."""
+        for key in self.data:
+            if key not in keys:
+                self.fail(key, f"unknown key, expected one of {', '.join(keys)}")
+        return self
+
+    def value(self, key):
+        if key not in self.data:
+            self.fail(key, "missing")
+        return self.data[key]
+
+    def table(self, key):
+        value = self.value(key)
+        if not isinstance(value, dict):
+            self.fail(key, "must be a table")
+        return Fields(value, f"{self.prefix}{key}.", self.source)
+
+    def number(self, key, low=None, above=None):
+        value = self.value(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            self.fail(key, f"must be a number, not {value!r}")
+        if not math.isfinite(value):
+            self.fail(key, f"must be a finite number, not {value!r}")
+        if above is not None and not value > above:
+            self.fail(key, f"must be above {above:g}, not {value:g}")
+        if low is not None and value < low:
+            self.fail(key, f"must be at least {low:g}, not {value:g}")
+        return float(value)
+
+    def count(self, key, low=1):
+        value = self.value(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < low:
+            self.fail(key, f"must be a whole number of at least {low}, not {value!r}")
+        return value
+
+    def text(self, key):
+        value = self.value(key)
+        if not isinstance(value, str) or not value:
+            self.fail(key, f"must be a name, not {value!r}")
+        return value
+
+    def names(self, key):
+        """A list of names, each given once."""
+        value = self.value(key)
+        if not isinstance(value, list) or not value or not all(isinstance(item, str) and item for item in value):
+            self.fail(key, "must be a list of names")
+        for index, item in enumerate(value):
+            if item in value[:index]:
+                self.fail(key, f"{item!r} is named twice")
+        return value
+
+    def numbers(self, key, above=0.0):
+        value = self.value(key)
+        if not isinstance(value, list) or not value:
+            self.fail(key, "must be a list of numbers")
+        for item in value:
+            if not is_number(item) or not item > above:
+                self.fail(key, f"{item!r} must be a finite number above {above:g}")
+        return [float(item) for item in value]

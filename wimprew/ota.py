@@ -8,13 +8,23 @@ from .kit import device_model, kit
 DROP_DB = 3.0  # output-range definition: A0 within 3 dB of its value at vcm
 
 
+TARGETS = ("a0_db", "ugf_khz", "phase_margin_deg", "idd_ua", "cload_pf", "vcm", "vdd_min", "swing_v", "headroom_v")
+CHOICES = ("input", "load", "ibias_ua", "tail_units", "units_per_side", "gm_id_input", "gm_id_load", "gm_id_tail",
+           "lengths_um", "tail_length_um", "width_grid_um", "a0_margin_db", "swing_margin_db")
+
+
+# SPECIFICATION
+
 def read_spec(path):
-    data = Fields(load(path))
+    data = Fields(load(path), source=path).only("kit", "targets", "choices", "operating")
     name = data.text("kit")
-    kit(name)
-    targets = data.table("targets")
-    choices = data.table("choices")
-    operating = data.table("operating")
+    try:
+        kit(name)
+    except InputError as error:
+        data.fail("kit", str(error).removeprefix("kit: "))
+    targets = data.table("targets").only(*TARGETS)
+    choices = data.table("choices").only(*CHOICES)
+    operating = data.table("operating").only("input_vsd", "load_vds")
     spec = {
         "kit": name,
         "a0_db": targets.number("a0_db", above=0.0),
@@ -43,11 +53,16 @@ def read_spec(path):
         "load_vds": operating.number("load_vds", above=0.0),
     }
     for role in ("input", "load"):
-        device_model(name, spec[role])
+        try:
+            device_model(name, spec[role])
+        except InputError:
+            choices.fail(role, f"{spec[role]!r} is not a device of kit {name}")
     if spec["vcm"] - spec["swing_v"] <= 0:
-        raise InputError("targets.swing_v: the output range reaches below vss")
+        targets.fail("swing_v", f"vcm {spec['vcm']:g} V less swing_v {spec['swing_v']:g} V reaches below vss")
     return spec
 
+
+# GM/ID TABLES
 
 class Tables:
     """gm/Id tables on demand, one ngspice run per device and bias condition."""
@@ -65,6 +80,8 @@ class Tables:
         return self.loaded[key]
 
 
+# SIZING
+
 def db(ratio):
     return 20 * math.log10(ratio)
 
@@ -75,6 +92,7 @@ def round_up(value, grid):
 
 def size(spec, tables):
     """Hand sizing of the single-stage OTA; returns the sizes and the estimates."""
+    # CURRENTS
     i_bias = spec["ibias_ua"] * 1e-6
     i_tail = i_bias * spec["tail_units"]
     i_side = i_tail / 2
@@ -104,6 +122,8 @@ def size(spec, tables):
         for length_load in lengths:
             gds_load = loads[length_load].at(spec["gm_id_load"])["gds_id"]
             gds_load_low = loads_low[length_load].at(spec["gm_id_load"])["gds_id"]
+
+            # A0 at vcm and at both ends of the range
             a0 = db(spec["gm_id_input"] / (point_input["gds_id"] + gds_load))
             a0_low = db(spec["gm_id_input"] / (point_input["gds_id"] + gds_load_low))
             a0_high = db(spec["gm_id_input"] / (gds_input_high + gds_load))
@@ -111,6 +131,8 @@ def size(spec, tables):
             width_load = i_side / loads[length_load].at(spec["gm_id_load"])["id_per_width"]
             area = 2 * (width_input * length_input + width_load * length_load)
             label = f"L_input {length_input:g}, L_load {length_load:g}"
+
+            # least gate area meeting both
             if a0 < needed_db:
                 rejected.append(f"{label}: A0 {a0:.1f} dB")
             elif a0 - min(a0_low, a0_high) > allowed_drop:
@@ -153,6 +175,7 @@ def size(spec, tables):
         raise InputError(f"targets.headroom_v: input range ends at {icm_max:.3f} V at ss, -40 C,"
                          f" below vcm + {spec['headroom_v']:g} V")
 
+    # VIEW
     def group(model, width, length, count, drain, gate, source, body):
         return {"model": model, "w": round(width, 3), "l": length, "units": count,
                 "d": drain, "g": gate, "s": source, "b": body}

@@ -12,6 +12,7 @@ KINDS = ("nagaraj86", "ki89")
 
 NOTCH_HZ = 50.0
 NOTCH_LIMIT_PERCENT = 0.15      # the finite-gain and OTA line of the notch budget, at every corner
+ROOT_AGREEMENT = 1e-9    # relative, numpy's root against sympy's exact one
 BIQUAD = {"C1", "C2", "C3", "C4", "C5", "C6", "C7", "Ch1"}
 
 
@@ -32,54 +33,81 @@ class Integrator:
 
 # INPUT
 
-def _capacitor(values, name, field):
+DESIGN_KEYS = ("fs_hz", "gain", "capacitors", "integrator")
+INTEGRATOR_KEYS = ("name", "kind", "integrating", "holding", "inputs", "summing_node")
+TABLE_KEYS = ("generated", "source", "a0_db", "a0", "cin_ff", "cgd_ff", "lowest")
+A0_TOLERANCE = 1e-5     # the table's rounded plain gains against its dB values
+
+
+def _capacitor(values, name, item, key):
     if name not in values:
-        raise InputError(f"{field}: {name!r} is not in [capacitors]")
+        item.fail(key, f"{name!r} is not in [capacitors]")
     return values[name]
 
 
 def read_design(path):
-    """Read the prewarp inputs; every error names the field."""
+    """Read the prewarp inputs; every error names the file, the table and the key."""
     path = Path(path)
-    fields = Fields(load(path))
+    fields = Fields(load(path), source=path).only(*DESIGN_KEYS)
     fs_hz = fields.number("fs_hz", above=0.0)
 
+    # capacitors
     table = fields.table("capacitors")
     capacitors = {name: table.number(name, above=0.0) for name in table.data}
     if not capacitors:
-        raise InputError("capacitors: empty")
+        fields.fail("capacitors", "empty")
 
+    # integrators
     entries = fields.data.get("integrator")
     if not isinstance(entries, list) or not entries:
-        raise InputError("integrator: missing, at least one [[integrator]] is needed")
+        fields.fail("integrator", "missing, at least one [[integrator]] is needed")
     integrators = []
+    roles = {}
     for index, entry in enumerate(entries):
         if not isinstance(entry, dict):
-            raise InputError(f"integrator[{index}]: must be a table")
-        item = Fields(entry, f"integrator[{index}].")
+            fields.fail(f"integrator[{index}]", "must be a table")
+        item = Fields(entry, f"integrator[{index}].", path)
         name = item.text("name")
+        for other, earlier in enumerate(integrators):
+            if earlier.name == name:
+                item.fail("name", f"{name!r} is also integrator[{other}].name")
         item.prefix = f"integrator.{name}."
+        item.only(*INTEGRATOR_KEYS)
+
+        # kind and capacitors
         kind = item.text("kind")
         if kind not in KINDS:
-            raise InputError(f"integrator.{name}.kind: unknown kind {kind!r}, expected one of {', '.join(KINDS)}")
+            item.fail("kind", f"unknown kind {kind!r}, expected one of {', '.join(KINDS)}")
         integrating = item.text("integrating")
-        c2 = _capacitor(capacitors, integrating, f"integrator.{name}.integrating")
+        c2 = _capacitor(capacitors, integrating, item, "integrating")
         holding_name = item.text("holding")
         if kind == "ki89":
             if holding_name != integrating:
-                raise InputError(f"integrator.{name}.holding: a Ki-89 integrator holds on its integrating "
-                                 f"capacitor {integrating!r}, not {holding_name!r}")
+                item.fail("holding", f"a Ki-89 integrator holds on its integrating capacitor {integrating!r}, "
+                                     f"not {holding_name!r}")
             holding = None
         else:
             if holding_name == integrating:
-                raise InputError(f"integrator.{name}.holding: a Nagaraj-86 integrator needs its own holding capacitor")
-            holding = _capacitor(capacitors, holding_name, f"integrator.{name}.holding")
-        names = entry.get("inputs")
-        if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
-            raise InputError(f"integrator.{name}.inputs: must be a list of capacitor names")
-        inputs = {n: _capacitor(capacitors, n, f"integrator.{name}.inputs") for n in names}
+                item.fail("holding", "a Nagaraj-86 integrator needs its own holding capacitor")
+            holding = _capacitor(capacitors, holding_name, item, "holding")
+        names = item.names("inputs")
+        inputs = {n: _capacitor(capacitors, n, item, "inputs") for n in names}
         summing_node = item.number("summing_node", low=0.0) if "summing_node" in entry else 0.0
+
+        # one place per capacitor
+        places = [("integrating", integrating)] + ([("holding", holding_name)] if kind != "ki89" else []) + [
+            ("inputs", n) for n in names]
+        for key, capacitor in places:
+            here = f"integrator.{name}.{key}"
+            if capacitor in roles:
+                item.fail(key, f"{capacitor!r} is also in {roles[capacitor]}")
+            roles[capacitor] = here
         integrators.append(Integrator(name, kind, integrating, c2, holding, inputs, summing_node))
+
+    # unused capacitors
+    for name in capacitors:
+        if name not in roles:
+            table.fail(name, "is used by no integrator")
 
     gain = read_gain(fields.table("gain"), path.parent)
     return {"path": str(path), "fs_hz": fs_hz, "capacitors": capacitors,
@@ -93,68 +121,88 @@ def read_gain(fields, folder):
     into units of the MiM unit at that corner's res and cap, as the corners file gives them.
     """
     if "a0" in fields.data:
+        if "table" in fields.data:
+            fields.fail("", "a0 and table exclude each other, give one")
+        fields.only("a0")
         a0 = fields.number("a0")
         if not a0 > 1.0:
-            raise InputError(f"gain.a0: must be above 1, not {a0:g}")
+            fields.fail("a0", f"must be above 1, not {a0:g}")
         return given_gain(a0)
     if "table" not in fields.data:
-        raise InputError("gain: needs a0 or table")
+        fields.fail("", "needs a0 or table")
+    fields.only("table", "corner", "corners")
     table_path = folder / fields.text("table")
     corner = fields.text("corner")
+    corners_path = folder / fields.text("corners")
     table, capacitances_ff = read_table(table_path)
     if corner not in table:
-        raise InputError(f"gain.corner: {corner!r} is not in {table_path}")
-    units = unit_capacitances(folder / fields.text("corners"), table)
+        fields.fail("corner", f"{corner!r} is not a corner of {table_path}")
+    units = unit_capacitances(corners_path, table, table_path)
     capacitances = {name: {"cin": cin / units[name], "cgd": cgd / units[name], "cin_ff": cin, "cgd_ff": cgd,
                            "unit_ff": units[name]}
                     for name, (cin, cgd) in capacitances_ff.items()}
-    return {"a0": table[corner], "corner": corner, "table": table, "cin": capacitances[corner]["cin"],
+    return {"a0": table[corner], "corner": corner, "table": table, "table_path": str(table_path),
+            "cin": capacitances[corner]["cin"],
             "cgd": capacitances[corner]["cgd"], "capacitances": capacitances}
 
 
 def given_gain(a0):
     """One A0 and no OTA capacitances, as for the paper's worked example."""
-    return {"a0": a0, "corner": None, "table": {}, "cin": 0.0, "cgd": 0.0, "capacitances": {}}
+    return {"a0": a0, "corner": None, "table": {}, "table_path": None, "cin": 0.0, "cgd": 0.0, "capacitances": {}}
 
 
 def read_table(path):
     """A0 per corner (as a plain gain) and the OTA's capacitances (fF), from the view of `wimprew gain`."""
-    data = read_json(path, "gain.table")
-    values = data.get("a0_db") if isinstance(data, dict) else None
-    if not isinstance(values, dict) or not values:
-        raise InputError(f"gain.table: {path} has no a0_db table")
+    data = read_json(path)
+    if not isinstance(data, dict):
+        raise InputError(f"{path}: must be a JSON object, not {type(data).__name__}")
+    fields = Fields(data, source=path).only(*TABLE_KEYS)
+    gains = fields.table("a0_db")
+    if not gains.data:
+        fields.fail("a0_db", "empty")
     table = {}
-    for corner, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise InputError(f"gain.table: {path}: corner {corner}: {value!r} is not a number")
+    for corner in gains.data:
+        value = gains.number(corner)
         if value <= 0.0:
-            raise InputError(f"gain.table: {path}: corner {corner}: A0 of {value:g} dB is not above a gain of 1")
+            gains.fail(corner, f"A0 of {value:g} dB is not above a gain of 1")
         table[corner] = 10 ** (value / 20)
+
+    # corners of the other tables
     found = {}
-    for key in ("cin_ff", "cgd_ff"):
-        entries = data.get(key)
-        if not isinstance(entries, dict):
-            raise InputError(f"gain.table: {path} has no {key} table")
-        for corner in table:
-            value = entries.get(corner)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise InputError(f"gain.table: {path}: {key}: corner {corner}: {value!r} is not a number")
-            if value < 0.0:
-                raise InputError(f"gain.table: {path}: {key}: corner {corner}: {value:g} fF is negative")
-        found[key] = entries
-    return table, {corner: (float(found["cin_ff"][corner]), float(found["cgd_ff"][corner])) for corner in table}
+    for key in ("a0", "cin_ff", "cgd_ff"):
+        if key == "a0" and key not in data:
+            continue
+        entries = fields.table(key)
+        for corner in entries.data:
+            if corner not in table:
+                entries.fail(corner, "is not a corner of a0_db")
+        found[key] = {corner: entries.number(corner, low=0.0) for corner in table}
+    for corner, value in found.get("a0", {}).items():
+        if abs(value / table[corner] - 1) > A0_TOLERANCE:
+            fields.fail(f"a0.{corner}", f"{value:g} disagrees with a0_db.{corner} ({table[corner]:.3f})")
+    if "lowest" in data:
+        lowest = fields.text("lowest")
+        if lowest != min(table, key=table.get):
+            fields.fail("lowest", f"{lowest!r} is not the corner of the lowest a0_db")
+    return table, {corner: (found["cin_ff"][corner], found["cgd_ff"][corner]) for corner in table}
 
 
-def unit_capacitances(corners_path, table):
-    """fF of one MiM unit at each corner of the table, from the corner's res and cap."""
+def unit_capacitances(corners_path, table, table_path):
+    """fF of one MiM unit at each corner of the table, from the corner's res and cap.
+
+    The table must hold every corner of the corners file, so that the corner check misses none.
+    """
     from . import capplan
     from .charge import corners as read_corners
     corners = read_corners(corners_path)
+    for corner in corners:
+        if corner not in table:
+            raise InputError(f"{table_path}: a0_db: corner {corner!r} of {corners_path} is missing")
     nominal, passive = None, None
     units = {}
     for corner in table:
         if corner not in corners:
-            raise InputError(f"gain.corners: {corners_path} has no corner {corner!r}")
+            raise InputError(f"{table_path}: a0_db.{corner}: not a corner of {corners_path}")
         res, cap = corners[corner]["res"], corners[corner]["cap"]
         if cap is None:
             nominal = nominal or capplan.nominal_parameters()
@@ -163,7 +211,7 @@ def unit_capacitances(corners_path, table):
             passive = passive or capplan.corner_parameters()
             name = f"res_{res}__cap_{cap}"
             if name not in passive:
-                raise InputError(f"gain.corners: corner {corner}: the kit has no {name} parameters")
+                raise InputError(f"{corners_path}: corner {corner}: the kit has no {name} parameters")
             parameters = passive[name]
         units[corner] = capplan.capacitance(capplan.UNIT_UM, capplan.UNIT_UM, parameters)
     return units
@@ -188,17 +236,23 @@ def exact_numpy(integrator, a0):
 
 
 def exact_sympy(integrator, a0):
+    """The larger root of (2), or of (10) for Ki-89, solved from exact rationals of the inputs.
+
+    Every float converts to its exact binary value, because nsimplify's rounding of 1/A0 lost the
+    root for A0 above about 1.25e7.
+    """
     c2p = sympy.Symbol("c2p")
+    exact = sympy.Rational
+    gain = exact(a0)
+    c2 = exact(integrator.c2)
+    inputs = sum((exact(value) for value in integrator.inputs.values()), exact(integrator.summing_node))
     if integrator.kind == "ki89":
         # alpha of (10) is linear in C2p, so the exact value solves a first-order equation
-        k = sympy.Rational(1)
-        ideal = k / sympy.nsimplify(integrator.c2, rational=True)
-        inputs = sympy.nsimplify(integrator.input_sum, rational=True)
-        gain = sympy.nsimplify(a0, rational=True)
-        equation = sympy.Eq(k / (c2p + (c2p + inputs) / gain), ideal)
+        equation = sympy.Eq(c2p + (c2p + inputs) / gain, c2)
     else:
-        a, b, c = (sympy.nsimplify(value, rational=True) for value in quadratic(integrator, a0))
-        equation = sympy.Eq(a * c2p ** 2 + b * c2p + c, 0)
+        holding = exact(integrator.holding)
+        equation = sympy.Eq((1 + 1 / gain) * c2p ** 2 + ((holding + inputs) / gain - c2) * c2p
+                            + holding * inputs / gain ** 2, 0)
     roots = [sympy.re(root) for root in sympy.solve(equation, c2p)]
     return float(max(roots).evalf(30))
 
@@ -279,6 +333,18 @@ def corner_check(values, gain, fs_hz, typical="tt"):
     return {"rows": rows, "worst": worst["corner"], "limit_percent": NOTCH_LIMIT_PERCENT}
 
 
+def refuse_flagged(result, gain):
+    """A corner outside the corner check's limit stops the command before anything is written."""
+    check = result.get("corner_check")
+    if not check:
+        return
+    flagged = sorted((row for row in check["rows"] if row["flagged"]), key=lambda row: -abs(row["shift_percent"]))
+    if flagged:
+        corners = ", ".join(f"{row['corner']} ({row['shift_percent']:+.4f} %)" for row in flagged)
+        raise InputError(f"{gain['table_path']}: a0_db: the z-model notch is more than {check['limit_percent']:g} % "
+                         f"from {NOTCH_HZ:g} Hz at corner {corners}")
+
+
 # PREWARP FOR THE OTA'S CAPACITANCES
 
 def biquad_figures(values, gain, fs_hz, cin=0.0, cgd=0.0):
@@ -295,8 +361,8 @@ def ota_prewarp(design, closed_values, a0, cin, cgd, iterations=20):
         return closed_values["C1"], closed_values["C2"]
     missing = BIQUAD - set(closed_values)
     if missing:
-        raise InputError(f"gain: OTA capacitances need the notch biquad's capacitors, {', '.join(sorted(missing))} "
-                         "missing")
+        raise InputError(f"{design['path']}: capacitors: {', '.join(sorted(missing))} missing, the OTA's "
+                         "capacitances of the gain table are taken through the notch biquad's network")
     fs_hz = design["fs_hz"]
     target = biquad_figures(closed_values, a0, fs_hz)
     guess = numpy.array([closed_values["C1"], closed_values["C2"]])
@@ -315,7 +381,7 @@ def ota_prewarp(design, closed_values, a0, cin, cgd, iterations=20):
             step[column] = 1e-6 * guess[column]
             jacobian[:, column] = (miss(guess + step) - error) / step[column]
         guess = guess - numpy.linalg.solve(jacobian, error)
-    raise InputError(f"gain: the prewarp for cin {cin:g} and cgd {cgd:g} units did not converge "
+    raise InputError(f"{design['path']}: gain: the prewarp for cin {cin:g} and cgd {cgd:g} units did not converge "
                      f"in {iterations} steps")
 
 
@@ -325,12 +391,17 @@ def prewarp(design):
     a0 = design["gain"]["a0"]
     omega_t = 2 * math.pi * 50.0 / design["fs_hz"]
     result = {"source": design["path"], "a0": a0, "corner": design["gain"]["corner"], "integrators": {}}
+
+    # exact roots, both ways
     for integrator in design["integrators"]:
         numeric = exact_numpy(integrator, a0)
         symbolic = exact_sympy(integrator, a0)
-        if abs(numeric - symbolic) > 1e-12 * abs(symbolic):
-            raise InputError(f"integrator.{integrator.name}: numpy root {numeric!r} and sympy root "
-                             f"{symbolic!r} disagree")
+        if abs(numeric - symbolic) > ROOT_AGREEMENT * abs(symbolic):
+            raise InputError(f"{design['path']}: integrator.{integrator.name}: numpy root {numeric!r} and sympy "
+                             f"root {symbolic!r} disagree")
+        if not symbolic > 0.0:
+            raise InputError(f"{design['path']}: gain: at A0 {a0!r} the prewarped {integrator.integrating} of "
+                             f"integrator.{integrator.name} is {symbolic:.6g}, not above 0")
         result["integrators"][integrator.name] = {
             "kind": integrator.kind,
             "integrating": integrator.integrating,
@@ -343,6 +414,8 @@ def prewarp(design):
                                for label, delta in (("minus_8_percent", -0.08 * a0),
                                                     ("plus_8_percent", 0.08 * a0))},
         }
+
+    # OTA capacitances
     closed_values = prewarped_values(design, result, "closed")
     cin, cgd = design["gain"]["cin"], design["gain"]["cgd"]
     first, second = ota_prewarp(design, closed_values, a0, cin, cgd)
@@ -350,6 +423,8 @@ def prewarp(design):
         chosen = {"C1": first, "C2": second}.get(integrator.integrating, closed_values[integrator.integrating])
         result["integrators"][integrator.name]["ota"] = chosen
     result["ota"] = {"cin": cin, "cgd": cgd}
+
+    # corner check
     if design["gain"]["table"]:
         result["corner_check"] = corner_check(prewarped_values(design, result), design["gain"], design["fs_hz"],
                                               design["gain"]["corner"])

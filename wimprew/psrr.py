@@ -19,6 +19,8 @@ AGREEMENT_DB = 1.0          # fit against DFT; a factor of 2 is 6 dB
 SIGNOFF_PERIODS = 12        # the psrr deck's periods, which the sign-off runs
 
 
+# READING THE RUN
+
 def read_settings(path):
     """The deck's 'name value' pairs; every name in SETTINGS must be there, and positive."""
     path = Path(path)
@@ -55,6 +57,8 @@ def sampled(path, settings):
     return vcvs.pick(table, 0, [(n + 0.75) * period for n in range(SETTLING, count)], 1 / period)
 
 
+# FIGURES
+
 def halves(plus, minus):
     """The signal's share (half the sum) and the supply's (half the difference) of two records."""
     plus, minus = numpy.asarray(plus, dtype=float), numpy.asarray(minus, dtype=float)
@@ -83,6 +87,8 @@ def figures(plus, minus, settings, poles):
     return found
 
 
+# SIGN-OFF RUN
+
 def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
     design = prewarp.read_design(design_path)
     values = capplan.realised_values(capplan.read_plan(plan_path))
@@ -98,7 +104,7 @@ def measure(folder, poles):
     return figures(plus, minus, settings, poles)
 
 
-# SECOND METHOD AND RECORD LENGTH, outside CI
+# SECOND METHOD AND RECORD LENGTH, OUTSIDE CI
 
 def dft_figures(plus, minus, settings, skip=DFT_SKIP):
     """psrr_1khz_db by a plain DFT over whole tone cycles after skip samples, without any model."""
@@ -130,6 +136,8 @@ def study(folder, poles, counts=STUDY_PERIODS):
     if not counts:
         raise InputError(f"{folder}: {settings['periods']:g} periods, shorter than every study length")
     plus, minus = (sampled(folder / name, settings) for name in RECORDS)
+
+    # fit over the first N periods
     fits = {}
     for count in counts:
         if count - SETTLING < LEAST_SAMPLES:
@@ -155,12 +163,16 @@ def agrees(fit_db, dft_db):
     return abs(fit_db - dft_db) <= AGREEMENT_DB
 
 
+# COMMANDS
+
 def main_study(folders):
     """Prints the record study of each run folder; fails when the 12-period fit and the DFT disagree."""
     poles = model_poles()
     status = 0
     for folder in folders:
         fits, dft = study(folder, poles)
+
+        # record length
         longest = max(fits)
         print(f"{folder}")
         print(f"{'periods':>8s} {'psrr_db':>9s} {'signal':>9s} {'supply':>11s} {'res_uv':>8s}")
@@ -168,6 +180,8 @@ def main_study(folders):
             print(f"{count:8d} {found['psrr_1khz_db']:9.3f} {found['signal_gain']:9.5f} "
                   f"{found['supply_gain']:11.4e} {found['supply_residual_uv']:8.2f}")
         print(f"shortest within 0.5 dB of the {longest}-period fit: {shortest(fits, fits[longest]['psrr_1khz_db'])}")
+
+        # sign-off length against the DFT
         short = fits.get(SIGNOFF_PERIODS)
         print(f"dft over {dft['samples']} samples after {DFT_SKIP}: psrr {dft['psrr_1khz_db']:.3f} dB, "
               f"signal {dft['signal_gain']:.5f}, supply {dft['supply_gain']:.4e}")
@@ -182,6 +196,8 @@ def main_study(folders):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+
+    # record study
     if argv[:1] == ["--study"]:
         try:
             if len(argv) < 2:
@@ -190,6 +206,8 @@ def main(argv=None):
         except InputError as failure:
             print(f"psrr: {failure}", file=sys.stderr)
             return 1
+
+    # post script of a sign-off run
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     try:
         if not folder:

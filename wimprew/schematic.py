@@ -14,6 +14,8 @@ TERMINALS_P = {"g": (-20, 0), "s": (20, -30), "d": (20, 30), "b": (20, 0)}
 TERMINALS_N = {"g": (-20, 0), "d": (20, -30), "s": (20, 30), "b": (20, 0)}
 
 
+# OTA
+
 def read_view(path):
     path = Path(path)
     if not path.is_file():
@@ -51,6 +53,8 @@ def label(x, y, net, flip=False):
 def ota_schematic(view):
     text = HEADER + "K {}\nV {}\nS {}\nE {}\n"
     text += f"T {{{MARK}}} 0 -200 0 0 0.3 0.3 {{}}\n"
+
+    # unit transistors, p row above n row
     columns = {"p": 0, "n": 0}
     for device in instances(view):
         kind = "p" if device["model"].startswith("pfet") else "n"
@@ -63,6 +67,8 @@ def ota_schematic(view):
         terminals = TERMINALS_P if kind == "p" else TERMINALS_N
         for terminal, (dx, dy) in terminals.items():
             text += label(x + dx, y + dy, device[terminal], flip=terminal != "g")
+
+    # ports
     for index, port in enumerate(view["ports"]):
         symbol = PIN_SYMBOL[DIRECTIONS[port]]
         x, y = -300, 40 * index
@@ -78,6 +84,8 @@ def ota_symbol(view):
     text = HEADER + ('K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n'
                      "V {}\nS {}\nE {}\n")
     text += "L 4 -60 -60 -60 60 {}\nL 4 -60 -60 60 0 {}\nL 4 -60 60 60 0 {}\n"
+
+    # pin places
     pins = {}
     for index, port in enumerate(left):
         pins[port] = (-80, -40 + 40 * index, -60, "left")
@@ -85,6 +93,8 @@ def ota_symbol(view):
         pins[port] = (80, 0, 60, "right")
     pins[top[0]] = (0, -80, -30, "top")
     pins[bottom[0]] = (0, 80, 30, "bottom")
+
+    # pins, stubs and names
     for port in ports:
         x, y, end, side = pins[port]
         box = f"{x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5}"
@@ -96,6 +106,8 @@ def ota_symbol(view):
         else:
             text += f"L 7 {x} {y} {x} {end} {{}}\n"
             text += f"T {{{port}}} {x + 5} {y + (8 if side == 'top' else -20)} 0 0 0.2 0.2 {{}}\n"
+
+    # labels
     text += "T {@symname} -40 -10 0 0 0.25 0.25 {}\nT {@name} 0 -60 0 0 0.2 0.2 {}\n"
     text += f"T {{{MARK}}} -60 70 0 0 0.1 0.1 {{}}\n"
     return text
@@ -155,6 +167,8 @@ def place(symbol, pins, x, y, attributes, connections):
     if missing:
         raise InputError(f"{attributes.split()[0]}: pins {', '.join(missing)} are not connected")
     text = f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}\n"
+
+    # one label per pin
     for pin, (dx, dy) in pins.items():
         px, py = _coordinate(x + dx), _coordinate(y + dy)
         text += (f"C {{lab_pin.sym}} {px} {py} 0 {1 if dx > 0 else 0} "
@@ -189,6 +203,8 @@ def box_symbol(ports, directions, mark):
     text = HEADER + ('K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n'
                      "V {}\nS {}\nE {}\n")
     text += f"B 4 -{width / 2:g} -{half} {width / 2:g} {half} {{}}\n"
+
+    # pins, stubs and names
     for port in ports:
         if port in left:
             x, y, end = -width / 2 - 20, -half + 40 + 40 * left.index(port), -width / 2
@@ -206,6 +222,8 @@ def box_symbol(ports, directions, mark):
         else:
             text += f"L 7 {x:g} {y:g} {x:g} {end:g} {{}}\n"
             text += f"T {{{port}}} {x + 5:g} {y + (8 if y < 0 else -20):g} 0 0 0.2 0.2 {{}}\n"
+
+    # labels
     text += f"T {{@symname}} -{width / 2 - 10:g} -10 0 0 0.25 0.25 {{}}\nT {{@name}} -{width / 2 - 10:g} {-half - 35:g} 0 0 0.2 0.2 {{}}\n"
     text += f"T {{{mark}}} -{width / 2 - 10:g} {half + 30:g} 0 0 0.1 0.1 {{}}\n"
     return text

@@ -15,6 +15,8 @@ class SimulationError(RuntimeError):
     pass
 
 
+# MODEL HEADER
+
 PASSIVE = {None: ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 GLOBALS = {"MC_MM_SWITCH": 0, "MC_PR_SWITCH": 0, "corner_factor": 1, "process_mc_factor": 1,
            "mismatch_factor": 1}
@@ -29,6 +31,8 @@ def header(kit_name, process, temp, vdd=None, res=None, cap=None, options=OPTION
     for name, value in (("res", res), ("cap", cap)):
         if value not in PASSIVE:
             raise InputError(f"{name}: {value!r} is not high or low")
+
+    # parameters, models and corner files
     folder = model_library(kit_name).parent
     (res_parameters, res_name), (cap_parameters, cap_name) = PASSIVE[res], PASSIVE[cap]
     lines = [f".param {name}={value}" for name, value in GLOBALS.items()]
@@ -44,11 +48,15 @@ def header(kit_name, process, temp, vdd=None, res=None, cap=None, options=OPTION
         if not path.is_file():
             raise InputError(f"kit: {kit_name} has no {include}")
         lines.append(f".include {path}")
+
+    # temperature, solver and supply
     lines += [f".temp {temp}", f".options {options}"]
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     return "\n".join(lines) + "\n"
 
+
+# RUNNING NGSPICE
 
 def run(deck, folder=None):
     """Run one ngspice deck in batch, one thread; return its standard output."""
@@ -62,7 +70,7 @@ def run_timed(deck, folder=None):
         work.mkdir(parents=True, exist_ok=True)
         path = work / "run.sp"
         path.write_text(deck)
-        # ngspice starts as many threads as there are cores unless told otherwise
+        # ngspice starts a thread per core unless told otherwise.
         (work / ".spiceinit").write_text("set num_threads=1\n")
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         with open(work / "run.out", "w+") as log:
@@ -72,12 +80,16 @@ def run_timed(deck, folder=None):
             process.returncode = os.waitstatus_to_exitcode(status)
             log.seek(0)
             output = log.read()
+
+        # CPU time and errors
         seconds = usage.ru_utime + usage.ru_stime
         errors = [line for line in output.splitlines() if re.search(r"\berror\b", line, re.I)]
         if process.returncode != 0 or errors:
             raise SimulationError(f"ngspice failed in {path}: " + "; ".join(errors[:3] or [output[-300:]]))
         return output, seconds
 
+
+# READING THE OUTPUT
 
 def figures(output):
     """Every 'name = number' line of an ngspice output, the last value of each name."""

@@ -17,13 +17,15 @@ TONES_HZ = (49.5, 50.0, 50.5)
 ONE_POLE = Path("bench/onepole_ota.sp")
 JOBS = 2                # ngspice runs at once, one thread each
 
-# filter node: (z-model node, phase) at the end of the phase 2 before t = 0; None is at vcm
+# (z-model node, phase) at the end of the phase 2 before t = 0, None for vcm
 NODES = {
     "x1": ("x1", zmodel.HOLD), "s1": ("x1", zmodel.HOLD), "hp1": None, "a6": None, "b6": None,
     "a5": None, "b5": None, "x2": ("x2", zmodel.HOLD), "s2": ("x2", zmodel.HOLD), "hp2": None,
     "a3": ("v1", zmodel.HOLD), "b3": None, "a4": None, "b4": None, "v1": ("v1", zmodel.HOLD),
 }
 
+
+# FILTER DECK
 
 def supplies(ripple):
     """Both rails; a quiet rail is a plain source, because a pulse of zero height still forces
@@ -50,6 +52,8 @@ def run(corner_name, params, folder, netlist, initial=None, reltol=1e-4, bench=B
     return vcvs.read_samples(samples), seconds
 
 
+# COST AND SOLVER
+
 def cost_probe(netlist, folder, fs_hz, periods=(2, 12)):
     """CPU seconds per clock period at tt, quiet and with a 100 mV 1 MHz square on both supplies.
 
@@ -68,7 +72,7 @@ def cost_probe(netlist, folder, fs_hz, periods=(2, 12)):
     return rows
 
 
-# the former setting of the studies first, as the reference
+# the former setting first, as the reference
 SOLVERS = (("klu_gear", "klu method=gear", "KLU"), ("sparse_trap", spice.OPTIONS, "SPARSE 1.3"))
 AGREEMENT_V = 1e-6      # largest vout difference between two settings
 
@@ -79,12 +83,14 @@ def solver_comparison(plan, design, netlist, folder, settings=SOLVERS, periods=(
     values = capplan.realised_values(plan)
     gain, fs_hz = design["gain"]["a0"], design["fs_hz"]
     rows, records = [], []
+
+    # timed runs of each setting
     for name, options, solver in settings:
         seconds = []
         for count in periods:
             run_folder = Path(folder) / f"{name}_{count}"
             samples, cpu_s = tone_samples(values, gain, fs_hz, 50.0, count, run_folder, netlist, options=options)
-            # ngspice ignores a misspelt option without a word, so the solver is read back from its log
+            # ngspice ignores a misspelt option silently, so the solver is read back from its log.
             log = run_folder / "run.out"
             if not log.is_file() or f"Using {solver} as Direct Linear Solver" not in log.read_text():
                 raise InputError(f"{log}: ngspice did not report {solver} as its solver")
@@ -93,6 +99,7 @@ def solver_comparison(plan, design, netlist, folder, settings=SOLVERS, periods=(
         rows.append({"setting": name, "options": options, "periods": list(periods), "cpu_s": seconds,
                      "cpu_s_per_period": (seconds[-1] - seconds[0]) / (periods[-1] - periods[0])})
 
+    # differences from the reference
     for row, record in zip(rows, records):
         row["largest_difference_v"] = float(numpy.max(numpy.abs(record - records[0])))
     largest = max(row["largest_difference_v"] for row in rows)
@@ -108,6 +115,8 @@ def solver_comparison(plan, design, netlist, folder, settings=SOLVERS, periods=(
     write_json(report, Path(folder) / "report.json")
     return report
 
+
+# STEADY STATE FROM THE Z-MODEL
 
 def steady_state(values, gain, fs_hz, frequency_hz, amplitude=AMPLITUDE, cin=0.0, cgd=0.0):
     """Initial voltages of the filter's nodes from the z-model's steady state for a tone."""
@@ -131,6 +140,8 @@ def state_text(values, gain, fs_hz, frequency_hz, cin=0.0, cgd=0.0):
     lines += [f".ic v({node})={{{VCM!r}+amplitude*({value - VCM:.9g})}}" for node, value in initial.items()]
     return "\n".join(lines) + "\n"
 
+
+# TONES
 
 def tone_samples(values, gain, fs_hz, frequency_hz, periods, folder, netlist, amplitude=AMPLITUDE, corner="tt",
                  reltol=1e-4, options=spice.OPTIONS, cin=0.0, cgd=0.0):
@@ -182,6 +193,8 @@ def first_proof(plan, design, netlist, folder, periods=TONE_PERIODS, jobs=JOBS, 
     values = capplan.realised_values(plan)
     gain, fs_hz = design["gain"]["a0"], design["fs_hz"]
     cin, cgd = capacitances if capacitances is not None else (design["gain"]["cin"], design["gain"]["cgd"])
+
+    # reference run and three tones
     runs = [(0.0, 50.0)] + [(AMPLITUDE, frequency) for frequency in TONES_HZ]
 
     def one(case):
@@ -192,12 +205,16 @@ def first_proof(plan, design, netlist, folder, periods=TONE_PERIODS, jobs=JOBS, 
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         (reference, _), *tones = list(pool.map(one, runs))
+
+    # fits, with and without the reference
     results = []
     for (samples, seconds), frequency_hz in zip(tones, TONES_HZ):
         result = tone(values, gain, fs_hz, frequency_hz, samples, reference, cin, cgd)
         result["without_reference"] = tone(values, gain, fs_hz, frequency_hz, samples, None, cin, cgd)["measured"]
         result["cpu_s"] = seconds
         results.append(result)
+
+    # notch against the z-model
     found = notch_from_tones(results)
     model = zmodel.Response(zmodel.biquad_network(values, gain, gain, cin=cin, cgd=cgd), fs_hz)
     found["model"] = zmodel.figures(model, fs_hz)
@@ -209,12 +226,16 @@ def first_proof(plan, design, netlist, folder, periods=TONE_PERIODS, jobs=JOBS, 
     print(f"notch {found['notch_hz']:.4f} Hz (z-model {found['model']['notch_hz']:.4f} Hz), "
           f"attenuation at 50 Hz {found['attenuation_50hz_db']:.2f} dB")
     print(f"z-model with cin {cin:.4f} and cgd {cgd:.5f} units")
+
+    # report
     report = {"netlist": str(netlist), "a0": gain, "cin": cin, "cgd": cgd, "periods": periods, "tones": [
         {key: ([value.real, value.imag] if isinstance(value, complex) else value) for key, value in result.items()}
         for result in results], **found}
     write_json(report, Path(folder) / "report.json")
     return report
 
+
+# OTA REPLACEMENTS
 
 def with_one_pole_opamps(netlist, gain, folder, model=ONE_POLE):
     """A copy of the filter's netlist whose OTA is the one-pole model of the given gain."""

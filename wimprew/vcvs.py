@@ -99,7 +99,7 @@ def integrator(kind, gain, values, fs_hz, periods, folder, unswitched=True, benc
     if kind == "nagaraj86":
         params = dict(base, gain1=gain, c1=values["C1"], ch1=values["Ch1"], c5=values["C5"], c6=values["C6"])
         table = run("nagaraj.sp", params, folder, bench=bench)
-        # v1 is read at the end of phase 2; the sample is held until the next phase 2
+        # v1 is read at the end of phase 2 and held until the next phase 2.
         held = pick(table, 0, [(n + 1.25) * period for n in range(periods - 1)], fs_hz)
         early = pick(table, 1, [(n + 0.75) * period for n in range(periods - 1)], fs_hz)
         k_input = values["C6"] / values["C1"]
@@ -111,7 +111,7 @@ def integrator(kind, gain, values, fs_hz, periods, folder, unswitched=True, benc
     elif kind == "ki89":
         params = dict(base, gain2=gain, c2=values["C2"], c3=values["C3"], c4=values["C4"], c7=values["C7"])
         table = run("ki89.sp", params, folder, bench=bench, edit=None if unswitched else without_c7)
-        # C3 samples in phase 2 of period 0 and is read at the end of phase 1 of period 1
+        # C3 samples in phase 2 of period 0, and v2 is read at the end of phase 1 of period 1.
         held = pick(table, 0, [(n + 1.75) * period for n in range(periods - 2)], fs_hz)
         early = pick(table, 1, [(n + 1.25) * period for n in range(periods - 2)], fs_hz)
         k_input = values["C3"] / values["C2"]
@@ -120,6 +120,8 @@ def integrator(kind, gain, values, fs_hz, periods, folder, unswitched=True, benc
         circuit = copied = zmodel.ki_alpha_beta(k_sum, gain)
     else:
         raise InputError(f"integrator: unknown kind {kind!r}")
+
+    # fits and models
     beta, g, residual = fit_integrator(held)
     other_beta, other_g, _ = fit_integrator(early)
     network = zmodel.step_alpha_beta(kind, values, gain, unswitched)
@@ -135,7 +137,7 @@ def integrator(kind, gain, values, fs_hz, periods, folder, unswitched=True, benc
 
 # WHOLE BIQUAD, DIRECT TONE
 
-# deck node: (network node, phase) at the last phase 2 before t = 0; None is a grounded plate
+# (network node, phase) at the last phase 2 before t = 0, None for a grounded plate
 BIQUAD_NODES = {
     "x1": ("x1", HOLD), "s1": ("x1", HOLD), "hp1": None, "a6": None, "b6": None, "a5": None, "b5": None,
     "x2": ("x2", HOLD), "s2": ("x2", HOLD), "hp2": None, "a3": ("v1", HOLD), "b3": None, "a4": None, "b4": None,
@@ -170,6 +172,7 @@ def input_phasor(amplitude, frequency_hz, fs_hz):
 def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=INTEGRATE, bench=BENCH,
          cin=0.0, cgd=0.0):
     """A direct tone from the z-model's steady state; H at that frequency from the sampled vout."""
+    # steady state from the model
     network = zmodel.biquad_network(values, gain, gain, v2_read, cin, cgd)
     model = zmodel.Response(network, fs_hz)
     phasor = input_phasor(amplitude, frequency_hz, fs_hz)
@@ -180,12 +183,16 @@ def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=
             initial[node] = 0.0
         else:
             initial[node] = (phasor * back * model.voltage(where[0], where[1], frequency_hz)).real
+
+    # run
     params = {"fs": fs_hz, "amplitude": amplitude, "frequency": frequency_hz, "phase_deg": 0.0,
               "periods": periods, "gain1": gain, "gain2": gain, "c1": values["C1"], "c2": values["C2"],
               "c3": values["C3"], "c4": values["C4"], "c5": values["C5"], "c6": values["C6"],
               "c7": values["C7"], "ch1": values["Ch1"], "cin": cin, "cgd": cgd}
     edit = late_reading if v2_read == HOLD else None
     table = run("biquad.sp", params, folder, initial, bench=bench, edit=edit)
+
+    # tone and notch
     period = 1 / fs_hz
     samples = pick(table, 1, [(n + 0.75) * period for n in range(periods)], fs_hz)
     measured = fit_tone(samples, frequency_hz / fs_hz, model.poles()) / phasor
@@ -202,6 +209,8 @@ def tone(values, gain, fs_hz, frequency_hz, amplitude, periods, folder, v2_read=
         "model_notch_from_tone_hz": frequency_hz - (predicted / derivative).real,
     }
 
+
+# TONE FIT
 
 def fit_tone(samples, cycles_per_sample, poles):
     """Complex amplitude of the tone in y[n], beside the free response of the poles and an offset."""
@@ -249,6 +258,7 @@ def study(design_path, runs, periods):
     runs = Path(runs)
     report = {"design": str(design_path), "integrators": [], "tones": [], "predictions": {}}
 
+    # integrators alone
     print("integrators alone: alpha and beta from the sampled step response")
     print(f"  {'kind':10s} {'C7':4s} {'A':>6s} {'alpha':>10s} {'circuit':>10s} {'paper':>10s} "
           f"{'1-beta':>10s} {'circuit':>10s} {'paper':>10s}")
@@ -261,6 +271,7 @@ def study(design_path, runs, periods):
                   f"{result['alpha_network']:10.7f} {result['alpha_copied']:10.7f} {1 - result['beta']:10.3e} "
                   f"{1 - result['beta_network']:10.3e} {1 - result['beta_copied']:10.3e}")
 
+    # biquad at gain 100
     at_100 = prewarp.prewarp(dict(design, gain=prewarp.given_gain(TONE_GAIN)))
     prewarped = prewarp.prewarped_values(design, at_100)
     print(f"biquad at VCVS gain {TONE_GAIN:g}: direct {TONE_AMPLITUDE * 1e3:g} mV 50 Hz tone, {TONE_PERIODS} periods")
@@ -273,6 +284,7 @@ def study(design_path, runs, periods):
         print(f"  {label:30s} notch {result['notch_hz']:.5f} Hz (z-model {result['model_notch_hz']:.5f}), "
               f"{result['attenuation_db']:.2f} dB at 50 Hz (z-model {result['model_attenuation_db']:.2f})")
 
+    # biquad with the OTA's capacitances
     parts = design["gain"]["capacitances"].get(design["gain"]["corner"])
     if parts:
         print(f"biquad at VCVS gain {TONE_GAIN:g} with the OTA's input capacitance ({parts['cin_ff']:.1f} fF) "
@@ -288,6 +300,7 @@ def study(design_path, runs, periods):
                   f"(z-model {result['model_notch_from_tone_hz']:.5f}, true z-model notch {result['model_notch_hz']:.5f}), "
                   f"{result['attenuation_db']:.2f} dB at 50 Hz (z-model {result['model_attenuation_db']:.2f})")
 
+    # fault predictions
     typical = prewarp.prewarp(design)
     values = prewarp.prewarped_values(design, typical)
     gain = typical["a0"]
@@ -312,6 +325,8 @@ def study(design_path, runs, periods):
           f"against {-report['predictions']['design']['gain_50hz_db']:.2f} dB for a continuous tone")
     return report
 
+
+# REPORT
 
 def write_report(report, path):
     def plain(value):

@@ -1,12 +1,13 @@
 import cmath
 import math
+import re
+from pathlib import Path
 
 import numpy
 
 from . import InputError
 
-# Phase 1 integrates and phase 2 holds in both integrators, so index 0 is phase 1.
-INTEGRATE, HOLD = 0, 1
+INTEGRATE, HOLD = 0, 1  # phase indices, phase 1 first
 
 
 # ALPHA AND BETA
@@ -84,6 +85,8 @@ class Network:
 
     def _phase(self, index):
         count = len(self.capacitors)
+
+        # floating nodes of this phase
         nodes = []
         for _, _, plates in self.capacitors:
             for node in plates[index]:
@@ -108,6 +111,7 @@ class Network:
                 row[position[node]] = 1.0
             return row
 
+        # charge balance at every floating node
         charge_rows = numpy.zeros((len(nodes), width))
         previous = numpy.zeros((len(nodes), count))
         for k, (_, value, plates) in enumerate(self.capacitors):
@@ -121,6 +125,8 @@ class Network:
             if bottom in position:
                 charge_rows[position[bottom]] -= difference
                 previous[position[bottom], k] -= 1
+
+        # node voltages from old charges and inputs
         solve = numpy.linalg.solve(charge_rows[:, :len(nodes)], numpy.eye(len(nodes)))
         voltage_q = solve @ previous
         voltage_u = -solve @ charge_rows[:, len(nodes):]
@@ -129,6 +135,7 @@ class Network:
             row = expression(node)
             return row[:len(nodes)] @ voltage_q, row[:len(nodes)] @ voltage_u + row[len(nodes):]
 
+        # new charge of every capacitor
         charge_q = numpy.zeros((count, count))
         charge_u = numpy.zeros((count, len(self.inputs)))
         for k, (_, value, plates) in enumerate(self.capacitors):
@@ -172,7 +179,7 @@ def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, 
     ota_capacitances(network, "x1", "v1", cin, cgd)
     ota_capacitances(network, "x2", "v2", cin, cgd)
     c = values
-    # first integrator: summing node s1 joins x1 in phase 2
+    # Nagaraj-86, s1 joined to x1 in phase 2
     network.capacitor("C1", c["C1"], ("s1", "v1"), ("x1", "v1"))
     network.capacitor("Ch1", c["Ch1"], ("x1", "s1"), ("x1", "g"))
     network.capacitor("C6", c["C6"], ("vin", "s1"), ("g", "g"))
@@ -180,7 +187,7 @@ def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, 
         network.capacitor("C5", c["C5"], ("v2", "s1"), ("g", "g"))
     else:
         network.capacitor("C5", c["C5"], ("s1", "g"), ("v2", "g"))
-    # second integrator: holding capacitor equal to C2
+    # Ki-89, Ch2 equal to C2
     network.capacitor("C2", c["C2"], ("s2", "v2"), ("x2", "v2"))
     network.capacitor("Ch2", c["C2"], ("x2", "s2"), ("x2", "g"))
     network.capacitor("C3", c["C3"], ("g", "s2"), ("v1", "g"))
@@ -225,7 +232,7 @@ def step_alpha_beta(kind, values, gain, unswitched=True, periods=60, cin=0.0, cg
     charges = numpy.zeros(len(network.capacitors))
     samples = []
     for period in range(periods):
-        # a step at t = 0: Nagaraj-86 takes it in phase 1, Ki-89 samples it in phase 2 first
+        # A step at t = 0 reaches Nagaraj-86 in phase 1, but Ki-89 samples it in phase 2 first.
         level = 1.0 if (kind == "nagaraj86" or period >= 1) else 0.0
         if phase == INTEGRATE:
             voltage_q, voltage_u = node_integrate(output)
@@ -235,6 +242,8 @@ def step_alpha_beta(kind, values, gain, unswitched=True, periods=60, cin=0.0, cg
             voltage_q, voltage_u = node_hold(output)
             samples.append(voltage_q @ charges + voltage_u[0] * 1.0)
         charges = q_hold @ charges + u_hold[:, 0] * 1.0
+
+    # fit as the bench fits
     samples = numpy.array(samples[1:] if kind == "ki89" else samples)
     rows = numpy.column_stack([samples[:-1], numpy.ones(len(samples) - 1)])
     (beta, g), *_ = numpy.linalg.lstsq(rows, samples[1:], rcond=None)
@@ -325,11 +334,15 @@ def biquad_transfer(values, gain_first, gain_second, fs_hz, nagaraj_form="circui
 
 def notch(response, low_hz=45.0, high_hz=55.0, steps=200):
     """Frequency of the least gain between low and high, and that gain in dB."""
+
+    # coarse grid
     grid = numpy.linspace(low_hz, high_hz, steps + 1)
     magnitudes = [abs(response(f)) for f in grid]
     best = int(numpy.argmin(magnitudes))
     if best in (0, steps):
         raise InputError(f"notch: no minimum between {low_hz:g} and {high_hz:g} Hz")
+
+    # ternary search around the grid minimum
     left, right = grid[best - 1], grid[best + 1]
     for _ in range(60):
         step = (right - left) / 3
@@ -365,22 +378,51 @@ def figures(response, fs_hz, nominal_hz=50.0):
             "gain_at_notch_db": depth, "gain_50hz_db": decibels(response(nominal_hz))}
 
 
+# LaTeX markup of the copied text, in the order it is taken out
+MARKUP = [
+    (re.compile(r"\\(?:mathrm|text|mathit)\{([^{}]*)\}"), r"\1"),
+    (re.compile(r"\s*\\(?:cdot|times)\s*10\^\{?([-+\u2212]?\d+)\}?"), r"e\1"),
+    (re.compile(r"\\[,;!% ]|[$~%{}]"), ""),
+    (re.compile("\u2212"), "-"),
+]
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?")
+
+
+def plain_number(field):
+    """A table field with the LaTeX markup of the copied text taken out, or None when it is no number."""
+    text = field
+    for pattern, replacement in MARKUP:
+        text = pattern.sub(replacement, text)
+    text = "".join(text.split())
+    return text if NUMBER.fullmatch(text) else None
+
+
 def paper_tables(path):
-    """Rows of Table 1 and Table 2 of the FGI paper, as their fields stand in the copied text."""
-    from pathlib import Path
+    """Rows of Table 1 and Table 2 of the FGI paper, each field a plain number."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"paper: {path} is missing")
-    table1, table2 = [], []
+
+    # rows of five tab-separated fields
+    tables = {1: [], 2: []}
     for line in path.read_text().splitlines():
         fields = [field.strip() for field in line.split("\t") if field.strip()]
         if len(fields) != 5:
             continue
         if fields[0].startswith("in Fig."):
-            table1.append((fields[0], fields[1:]))
+            table, label = 1, fields[0]
         elif fields[0].isdigit():
-            table2.append((int(fields[0]), fields[1:]))
-    if len(table1) != 2 or len(table2) != 3:
-        raise InputError(f"paper: {path}: expected 2 rows of Table 1 and 3 of Table 2, "
-                         f"found {len(table1)} and {len(table2)}")
-    return table1, table2
+            table, label = 2, int(fields[0])
+        else:
+            continue
+        numbers = [plain_number(field) for field in fields[1:]]
+        for field, number in zip(fields[1:], numbers):
+            if number is None:
+                raise InputError(f"paper: {path}: Table {table}, row {label}: {field!r} is not a number")
+        tables[table].append((label, numbers))
+
+    # row counts
+    for table, expected in ((1, 2), (2, 3)):
+        if len(tables[table]) != expected:
+            raise InputError(f"paper: {path}: expected {expected} rows of Table {table}, found {len(tables[table])}")
+    return tables[1], tables[2]

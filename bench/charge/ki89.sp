@@ -1,4 +1,4 @@
-* Ki-89 integrator with the filter's switches and clock generator, VCVS op-amp, step on C3
+* Ki-89 integrator with the filter's switches and clock generator, one-pole op-amp, step on C3
 .include params.sp
 .param tclk={1/fs}
 .param gm={2*3.14159265*200k*10p}

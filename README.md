@@ -9,15 +9,19 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 | block | state |
 |---|---|
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
-| prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (doc/zmodel.rst) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (doc/filter.rst), studies at schematic level (doc/benches.rst); the PSRR bench is in signoff and meets psrr_1khz on the schematic at every corner; no other bench and no layout yet, so its configuration ends SIGNOFF OPEN |
-| brown-out monitor (`brownout`) | not built yet; schematic only in this release, ends SIGNOFF OPEN |
+| prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR bench is in signoff and meets psrr_1khz on the schematic at every corner. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
+| brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
 
 ## Tools
 
-The flow needs ngspice, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and the machine's sign-off command `signoff`. These come with the machine, and .ci/run stops when one is missing. It installs the rest (make, patch, rsync and tcllib from Debian, numpy, sympy and pytest from PyPI). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+The flow needs ngspice, xschem, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and the machine's sign-off command `signoff`. These come with the machine, and .ci/run stops when one is missing. It installs the rest (make, patch, rsync and tcllib from Debian, numpy, sympy and pytest from PyPI).
+
+The tool needs Python 3.11 or later, because it reads TOML with tomllib. `make` runs the tool and the tests with `$(PYTHON)`, which is `python3` unless set, so it must be the interpreter that pip installed the package into. `make PYTHON=python3.12` picks another one. The layout script runs under KLayout's Python (`$PYTHON_EXE`).
+
+The folder beside the repository, ../shared, holds the locked limits and the reference papers. CI reads the limits only through `signoff run`, which compares the project's copies under signoff/ with the lock.
 
 ## Use
 
@@ -26,9 +30,23 @@ Two commands, from the repository root:
     pip install -e '.[test]' && make          # size, build every netlist and layout, signoff run on every configuration
     pip install -e '.[test]' && make test     # the tests
 
-`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady state for the PSRR bench, by `wimprew state`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (doc/crosscheck.rst). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures; with `PAPER=` naming the FGI paper's copied text it also prints the paper's Table 1 and Table 2 beside ours. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+The last lines of `make` give one verdict per configuration, each the last line of that configuration's `signoff run`:
 
-The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. doc/benches.rst gives their figures.
+    ota: SIGNOFF PASS
+    notch_filter: SIGNOFF OPEN
+    brownout: SIGNOFF OPEN
+
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+
+To print the FGI paper's Table 1 and Table 2 beside our figures, point `PAPER` at its copy:
+
+    make prewarp PAPER=../shared/references/fgi-integrator-pair-gain-error-reduction.txt
+
+Every command checks its input files before it computes anything. A malformed input (a missing or unknown key, an infinite or NaN number, a name given twice, a corner flagged by the corner check) stops it with a non-zero exit and one line that names the file, the table and the key or corner, and nothing is written. tests/cases/inputs holds one case of each kind.
+
+`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady state for the PSRR bench, by `wimprew state`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+
+The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. Their figures are in Schematic-level runs of the notch filter.
 
 ## Layout of the repository
 
