@@ -5,7 +5,7 @@ XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells characterise mc simulator-error clean
 
 all: size netlist benches layout signoff
 
@@ -48,10 +48,13 @@ netlist/notch_filter_tb.spice: xschem/*.sch xschem/*.sym xschem/xschemrc
 
 # BENCH INPUTS
 # The z-model's steady state for the 1 kHz tone of the psrr bench, from the committed plan
-benches: build/bench/state_1000hz.sp
+benches: build/bench/state_1000hz.sp build/bench/state_50hz.sp build/bench/levels.sp
 
 build/bench/state_%hz.sp: design/plan.json design/filter.toml design/ota_gain.json
 	$(PYTHON) -m wimprew.cli state --frequency $* --out $@
+
+build/bench/levels.sp: design/filter.toml
+	$(PYTHON) -m wimprew.cli levels --out $@
 
 # LAYOUT
 layout: build/layout/ota.gds
@@ -97,6 +100,21 @@ tones-one-pole: netlist
 # the tones with the OTA's extracted cell from its last sign-off run, as the prewarp assumes it
 tones-extracted: netlist
 	$(PYTHON) -m wimprew.cli tones --ota-netlist build/signoff/ota/netlists/ota.spice --runs build/tones_extracted
+
+# RESPONSE STUDIES, outside CI
+# the long record at every corner, for the datasheet; SEEDS mismatch samples at tt; the
+# simulator's own error at the sampling instants, written as a test case of the fit
+SEEDS ?= 40
+characterise: netlist benches
+	signoff sim signoff/notch_filter.toml response --schematic --samples 0 --at periods=64
+	mkdir -p build/characterise
+	cp build/signoff/notch_filter.sim.response/spec/table.md build/signoff/notch_filter.sim.response/spec/values.csv build/characterise/
+
+mc: netlist benches
+	signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples $(SEEDS)
+
+simulator-error: netlist benches
+	$(PYTHON) -m wimprew.response --simulator-error
 
 # PSRR STUDIES, outside CI
 # psrr-study: a 100-period record at every corner, fitted over its first N periods, and a DFT of it.

@@ -6,7 +6,7 @@ These runs take the filter's netlist as xschem writes it from the generated sche
 Bias and clock generator
 ------------------------
 
-``make blocks`` runs bench/cells/bias.sp and bench/cells/clockgen.sp at the five locked corners. The bias drives two OTA bias diodes (pfet_g5v0d10v5, 6.5/4 um) and is started from 0 V with vdda ramped in 1 us and in 10 ms. The start ratio is the output current 2 ms after the ramp over its operating-point value. The clock generator runs from an ideal clk with 200 fF on each of its eight outputs.
+``make blocks`` runs bench/studies/cells/bias.sp and bench/studies/cells/clockgen.sp at the five locked corners. The bias drives two OTA bias diodes (pfet_g5v0d10v5, 6.5/4 um) and is started from 0 V with vdda ramped in 1 us and in 10 ms. The start ratio is the output current 2 ms after the ramp over its operating-point value. The clock generator runs from an ideal clk with 200 fF on each of its eight outputs.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ Every corner meets the clock generator's own targets (lead 10 to 100 ns, non-ove
 Charge injection (design review D2)
 -----------------------------------
 
-``make charge`` runs each integrator alone (bench/charge) with the filter's own switch cells and clock generator, ideal capacitors of the planned values and a one-pole op-amp of gain 1e4 with the OTA's unity-gain frequency and about its input capacitance. A step of +100 mV and one of -100 mV are applied in turn on C6 (Nagaraj-86) or C3 (Ki-89), and the per-period increment of the sampled output is fitted over 14 periods. Half the difference of the two increments, over the exact charge model's, gives the effective capacitor; their mean is the offset that the switches inject.
+``make charge`` runs each integrator alone (bench/studies/charge) with the filter's own switch cells and clock generator, ideal capacitors of the planned values and a one-pole op-amp of gain 1e4 with the OTA's unity-gain frequency and about its input capacitance. A step of +100 mV and one of -100 mV are applied in turn on C6 (Nagaraj-86) or C3 (Ki-89), and the per-period increment of the sampled output is fitted over 14 periods. Half the difference of the two increments, over the exact charge model's, gives the effective capacitor; their mean is the offset that the switches inject.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Charge injection (design review D2)
      - -0.0058
      - +748
 
-All six are within the 0.02 % line of the notch error budget. The first switch sizes did not meet it. With every NMOS switch at 1/0.5 um and transmission gates of 1/0.5 and 2/0.5 um (``make charge`` on an uncommitted state before commit 83f0366), the errors were -0.051 % (C6) and -0.049 % (C3) at tt, -0.059 % and -0.058 % at ss_cold and -0.024 % and -0.023 % at ff_hot. Exploratory runs of bench/charge/nagaraj.sp at tt with one switch instance made four times wider, which are not kept in the repository, located the cause. Widening only the summing-node switch of C6 moved its error to -0.200 %, while widening either switch to vcm of the same branch left it at -0.048 %. The channel charge of the first switch to open on a sampled input splits between the two sides, and the share through the input capacitor depends on the resistance of the signal-side transmission gate, which follows the signal. The fix is the ``nsum`` cell (0.42/0.5 um) for every first-opening switch whose other plate is driven through a gate (C6, C5, C4 and C3 on the summing side, and C3 on its vcm side in phase 2), and transmission gates of 2/0.5 and 4/0.5 um.
+All six are within the 0.02 % line of the notch error budget. The first switch sizes did not meet it. With every NMOS switch at 1/0.5 um and transmission gates of 1/0.5 and 2/0.5 um (``make charge`` on an uncommitted state before commit 83f0366), the errors were -0.051 % (C6) and -0.049 % (C3) at tt, -0.059 % and -0.058 % at ss_cold and -0.024 % and -0.023 % at ff_hot. Exploratory runs of bench/studies/charge/nagaraj.sp at tt with one switch instance made four times wider, which are not kept in the repository, located the cause. Widening only the summing-node switch of C6 moved its error to -0.200 %, while widening either switch to vcm of the same branch left it at -0.048 %. The channel charge of the first switch to open on a sampled input splits between the two sides, and the share through the input capacitor depends on the resistance of the signal-side transmission gate, which follows the signal. The fix is the ``nsum`` cell (0.42/0.5 um) for every first-opening switch whose other plate is driven through a gate (C6, C5, C4 and C3 on the summing side, and C3 on its vcm side in phase 2), and transmission gates of 2/0.5 and 4/0.5 um.
 
 Two bench details matter. A sample-and-hold of 1 nF hung directly on the op-amp output loaded the one-pole model so that it never settled (a C6 error of +10 %), so the hold capacitors sit behind an ideal buffer in every bench. A plain VCVS op-amp of gain 1e4 with 0.1 fF at its input followed the switch charge on the open summing node with kilovolts during the non-overlap and stopped the run, hence the one-pole model.
 
@@ -170,7 +170,7 @@ First proof at tt
      - -32.32
      - -33.96
 
-The notch of the schematic lies at 49.881 Hz (-0.238 %) with 46.1 dB of attenuation at 50 Hz, inside the specification's 49.5 to 50.5 Hz and above its 40 dB. The z-model of the plan at the same A0 (304.49) puts it at 49.9966 Hz with 76.9 dB. Part of the difference is understood. The OTA's input capacitance on x1 and x2 (about 200 fF, which the prewarp does not know) moves the z-model's notch by -0.034 %, and the effective C6 and C3 above by about -0.012 %. The remaining -0.19 % comes from the OTA. ``make tones-one-pole`` runs the same three tones and reference run with the filter's switches and clock generator but a one-pole op-amp of gain 304.49 with 200 fF at its input (bench/onepole_ota.sp) in place of each OTA. It puts the notch at 49.978 Hz (-0.044 %) with 61.0 dB at 50 Hz, which the z-model with that input capacitance and the effective C3 and C6 account for. The transistor OTA therefore acts in the filter as if its gain were about 150, half its DC gain, although an exploratory run of bench/charge/nagaraj.sp at tt with the OTA and the bias in place of the one-pole model (not kept) put that integrator alone, under a held input step, within 0.07 % of the exact charge model at A = 304.49, most of it the switch charge of the sizes of that time. The gate-drain capacitance of the OTA's inverting input pair, which would add to C1 and C2, is not the path: the operating point at tt gives 8 aF. It uses most of the notch budget of +-0.35 %. The cause, the overlap capacitance that the operating point does not show, is found and taken into the prewarp in the next section. Each tone run took 1,340 to 1,440 CPU s for 170 periods, beside three other ngspice runs on two cores.
+The notch of the schematic lies at 49.881 Hz (-0.238 %) with 46.1 dB of attenuation at 50 Hz, inside the specification's 49.5 to 50.5 Hz and above its 40 dB. The z-model of the plan at the same A0 (304.49) puts it at 49.9966 Hz with 76.9 dB. Part of the difference is understood. The OTA's input capacitance on x1 and x2 (about 200 fF, which the prewarp does not know) moves the z-model's notch by -0.034 %, and the effective C6 and C3 above by about -0.012 %. The remaining -0.19 % comes from the OTA. ``make tones-one-pole`` runs the same three tones and reference run with the filter's switches and clock generator but a one-pole op-amp of gain 304.49 with 200 fF at its input (bench/studies/onepole_ota.sp) in place of each OTA. It puts the notch at 49.978 Hz (-0.044 %) with 61.0 dB at 50 Hz, which the z-model with that input capacitance and the effective C3 and C6 account for. The transistor OTA therefore acts in the filter as if its gain were about 150, half its DC gain, although an exploratory run of bench/studies/charge/nagaraj.sp at tt with the OTA and the bias in place of the one-pole model (not kept) put that integrator alone, under a held input step, within 0.07 % of the exact charge model at A = 304.49, most of it the switch charge of the sizes of that time. The gate-drain capacitance of the OTA's inverting input pair, which would add to C1 and C2, is not the path: the operating point at tt gives 8 aF. It uses most of the notch budget of +-0.35 %. The cause, the overlap capacitance that the operating point does not show, is found and taken into the prewarp in the next section. Each tone run took 1,340 to 1,440 CPU s for 170 periods, beside three other ngspice runs on two cores.
 
 A first set of tone runs hung the 1 nF hold capacitor directly on vout and read 41.7 dB at 50 Hz. That figure belongs to the bench error described above, not to the filter.
 

@@ -73,7 +73,7 @@ The chosen sizes are 2 x 11.5/8 um a side for the pair, 2 x 7.5/8 um a side for 
 Bench
 -----
 
-bench/ota.sp holds the output at a chosen level with a DC servo (a 1e12 H inductor from vout to vinn and 1 F to ground), so ``.op`` sets the operating point and ``.ac`` sees the open loop into 10 pF. An offset source in the servo moves the output to vcm - 0.6 V and vcm + 0.6 V for the output-range runs. The input range is read from a DC sweep of vcm in unity gain, as the level at which the tail current falls 5 % below its value 200 mV under vcm.
+bench/ota/ota.sp holds the output at a chosen level with a DC servo (a 1e12 H inductor from vout to vinn and 1 F to ground), so ``.op`` sets the operating point and ``.ac`` sees the open loop into 10 pF. An offset source in the servo moves the output to vcm - 0.6 V and vcm + 0.6 V for the output-range runs. The input range is read from a DC sweep of vcm in unity gain, as the level at which the tail current falls 5 % below its value 200 mV under vcm.
 
 The deck ends with two ac charge runs at the servo's operating point, output at vcm, that measure the capacitances at vinn. They add no element to the circuit, because even a disconnected one moves idd_ua in its eleventh digit. Instead lservo is cut to 1 nH, so that vofs becomes a 1 V ac source between vinn and vout, and vinp is held by vcm.
 

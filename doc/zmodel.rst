@@ -205,7 +205,7 @@ The same bench takes the OTA's capacitances as plain capacitors around each VCVS
 
 The large value moves the notch down by 0.9 Hz on the bench as in the model, so the sign of the overlap's effect is the one the model gives. ``test_zmodel_matches_ngspice_with_the_ota_capacitances`` holds all three to 0.01 % and 1 dB.
 
-The decks (bench/vcvs) use XSPICE switches of 100 Ohm and 1 TOhm, a sample-and-hold of 1 nF on each output, gear integration at reltol 1e-7 and 0.1 fF on each op-amp input. Without that capacitance the x node and the holding capacitor float together when phase 1 ends and the transient solver stalls.
+The decks (bench/studies/vcvs) use XSPICE switches of 100 Ohm and 1 TOhm, a sample-and-hold of 1 nF on each output, gear integration at reltol 1e-7 and 0.1 fF on each op-amp input. Without that capacitance the x node and the holding capacitor float together when phase 1 ends and the transient solver stalls.
 
 Prewarp at the OTA's gain and capacitances
 ------------------------------------------

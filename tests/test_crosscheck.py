@@ -123,7 +123,7 @@ def test_bench_against_hand_figures_at_tt(tmp_path):
     subprocess.run(["make", "-s", "netlist"], cwd=ROOT, check=True)
 
     # every row within its tolerance
-    rows = crosscheck.run(bench=ROOT / "bench" / "ota.sp", netlist=ROOT / "netlist" / "ota.spice",
+    rows = crosscheck.run(bench=ROOT / "bench" / "ota" / "ota.sp", netlist=ROOT / "netlist" / "ota.spice",
                           view_path=ROOT / "design" / "ota.json", folder=tmp_path)
     assert {row[0] for row in rows} == {"a0_db", "ugf_khz", "cgd_ff", "cin_ff"}
     for name, bench_value, hand_value, error, good in rows:

@@ -10,7 +10,7 @@ FS = 8333.3333
 IDEAL = dict(C1=26.277786, C2=26.277786, C3=1.0, C4=1.0095594, C5=1.0, C6=1.0, C7=26.779371, Ch1=1.0)
 PREWARPED = dict(IDEAL, C1=25.987907, C2=25.732571)
 WORKED = Path(__file__).parent / "cases" / "prewarp" / "worked_example.toml"
-BENCH = Path(__file__).parents[1] / "bench" / "vcvs"
+BENCH = Path(__file__).parents[1] / "bench" / "studies" / "vcvs"
 PAPER = Path(__file__).parent / "fixtures" / "fgi_paper_tables.txt"
 
 

@@ -4,7 +4,7 @@ from . import InputError, spice, vcvs
 from .charge import LIMITS, corners, deck
 from .inputs import write_json
 
-BENCH = Path("bench/cells")
+BENCH = Path("bench/studies/cells")
 RAMPS = (1e-6, 10e-3)
 
 # clock generator targets, ns

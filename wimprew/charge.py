@@ -4,7 +4,7 @@ from pathlib import Path
 from . import InputError, capplan, spice, vcvs, zmodel
 from .inputs import load, write_json
 
-BENCH = Path("bench/charge")
+BENCH = Path("bench/studies/charge")
 LIMITS = Path("signoff/notch_filter.limits.toml")
 GAIN = 1e4              # DC gain of the benches' one-pole op-amp
 STEP = 0.1              # V, each sign in turn

@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import InputError, blocks, capplan, charge, gain, notch, ota, prewarp, schematic, transient, vcvs, zmodel
+from . import InputError, blocks, capplan, charge, gain, notch, ota, prewarp, response, schematic, transient, vcvs, zmodel
 from .inputs import write_json
 from .spice import SimulationError
 
@@ -198,6 +198,15 @@ def command_state(arguments):
     print(f"{path}: steady state at {arguments.frequency:g} Hz, A0 {design['gain']['a0']:.2f}")
 
 
+def command_levels(arguments):
+    fs_hz = prewarp.read_design(arguments.design)["fs_hz"]
+    text = response.levels_text(fs_hz, arguments.periods, arguments.seed)
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"{path}: {2 * arguments.periods} levels, seed {arguments.seed}")
+
+
 def command_solver(arguments):
     design = prewarp.read_design(arguments.design)
     transient.solver_comparison(capplan.read_plan(arguments.plan), design, arguments.netlist, arguments.runs)
@@ -247,6 +256,13 @@ def main(argv=None):
     state.add_argument("--frequency", type=float, required=True, help="tone on vin, Hz")
     state.add_argument("--out", required=True)
     state.set_defaults(run=command_state)
+
+    levels = commands.add_parser("levels", help="write the PWL source of the response bench's random levels")
+    levels.add_argument("--design", default="design/filter.toml")
+    levels.add_argument("--periods", type=int, default=response.LEVEL_PERIODS)
+    levels.add_argument("--seed", type=int, default=response.LEVEL_SEED)
+    levels.add_argument("--out", required=True)
+    levels.set_defaults(run=command_levels)
 
     # studies
     bench = commands.add_parser("vcvs", help="run the VCVS benches of the integrators and the biquad")

@@ -181,7 +181,7 @@ def compare(bench_values, hand, tolerance=TOLERANCE):
     return rows
 
 
-def run(bench="bench/ota.sp", netlist="netlist/ota.spice", view_path="design/ota.json", folder="build/crosscheck"):
+def run(bench="bench/ota/ota.sp", netlist="netlist/ota.spice", view_path="design/ota.json", folder="build/crosscheck"):
     view = read_view(view_path)
 
     # bench and operating point

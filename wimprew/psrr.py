@@ -21,8 +21,8 @@ SIGNOFF_PERIODS = 12        # the psrr deck's periods, which the sign-off runs
 
 # READING THE RUN
 
-def read_settings(path):
-    """The deck's 'name value' pairs; every name in SETTINGS must be there, and positive."""
+def read_settings(path, names=SETTINGS):
+    """The deck's 'name value' pairs; every name in names must be there, and positive."""
     path = Path(path)
     if not path.is_file():
         raise InputError(f"{path}: missing, the deck wrote no settings")
@@ -35,7 +35,7 @@ def read_settings(path):
             found[name] = float(raw)
         except ValueError:
             raise InputError(f"{path}: {name} is {raw!r}, not a number") from None
-    for name in SETTINGS:
+    for name in names:
         if name not in found:
             raise InputError(f"{path}: {name} is missing")
         if not found[name] > 0 or not math.isfinite(found[name]):

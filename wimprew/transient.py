@@ -9,12 +9,12 @@ from . import InputError, capplan, charge, spice, vcvs, zmodel
 from .charge import LIMITS, corners
 from .inputs import write_json
 
-BENCH = Path("bench/filter_tone.sp")
+BENCH = Path("bench/studies/filter_tone.sp")
 VCM = 1.2
 AMPLITUDE = 0.1
 TONE_PERIODS = 170      # one 50 Hz cycle and three pole time constants
 TONES_HZ = (49.5, 50.0, 50.5)
-ONE_POLE = Path("bench/onepole_ota.sp")
+ONE_POLE = Path("bench/studies/onepole_ota.sp")
 JOBS = 2                # ngspice runs at once, one thread each
 
 # (z-model node, phase) at the end of the phase 2 before t = 0, None for vcm

@@ -8,7 +8,7 @@ from . import InputError, spice, zmodel
 from .inputs import write_json
 from .zmodel import HOLD, INTEGRATE
 
-BENCH = Path("bench/vcvs")
+BENCH = Path("bench/studies/vcvs")
 NONOVERLAP = 50e-9      # s, tnov of the decks
 STEP = 0.01             # V, step of the integrator benches
 

@@ -165,12 +165,13 @@ def ota_capacitances(network, node_in, node_out, cin=0.0, cgd=0.0):
         network.capacitor(f"Cgd_{node_out}", cgd, (node_out, node_in), (node_out, node_in))
 
 
-def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, cgd=0.0):
+def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, cgd=0.0, c6_sample=INTEGRATE):
     """The notch biquad: Nagaraj-86 (v1) with C5, C6; Ki-89 (v2) with C3, C4 and an unswitched C7.
 
     values holds C1 to C7 and Ch1 as drawn (prewarped where the design is); Ch2 equals C2.
     v2_read=HOLD makes C4 and C5 take v2 at the end of phase 2, half a period late. cin and cgd
-    are each OTA's input and gate-drain capacitances, in units.
+    are each OTA's input and gate-drain capacitances, in units. c6_sample=HOLD makes C6 sample vin
+    at the end of phase 2 and give its charge in phase 1, the second review's first case.
     """
     network = Network()
     network.source("vin")
@@ -182,7 +183,10 @@ def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, 
     # Nagaraj-86, s1 joined to x1 in phase 2
     network.capacitor("C1", c["C1"], ("s1", "v1"), ("x1", "v1"))
     network.capacitor("Ch1", c["Ch1"], ("x1", "s1"), ("x1", "g"))
-    network.capacitor("C6", c["C6"], ("vin", "s1"), ("g", "g"))
+    if c6_sample == INTEGRATE:
+        network.capacitor("C6", c["C6"], ("vin", "s1"), ("g", "g"))
+    else:
+        network.capacitor("C6", c["C6"], ("s1", "g"), ("vin", "g"))
     if v2_read == INTEGRATE:
         network.capacitor("C5", c["C5"], ("v2", "s1"), ("g", "g"))
     else:
@@ -293,6 +297,29 @@ class Response:
         return self.voltage(self.output, self.output_phase, frequency_hz)
 
 
+def sampled(network, phase1, phase2, nodes=(("v1", INTEGRATE), ("v2", INTEGRATE)), charge=None):
+    """(node, phase) pairs at the end of that phase of every period, under the inputs of each phase.
+
+    A period is phase 1 and then phase 2, from zero charge. charge, if given, is added to the
+    capacitors' charges in every phase 1, as the switches inject it.
+    """
+    (q_integrate, u_integrate, node_integrate), (q_hold, u_hold, node_hold) = network.maps()
+    maps = [((node_integrate if phase == INTEGRATE else node_hold)(node), phase) for node, phase in nodes]
+    charges = numpy.zeros(q_integrate.shape[0])
+    rows = []
+    for first, second in zip(phase1, phase2):
+        charges = q_integrate @ charges + u_integrate[:, 0] * first
+        if charge is not None:
+            charges = charges + charge
+        row = [voltage_q @ charges + voltage_u[0] * first for (voltage_q, voltage_u), phase in maps
+               if phase == INTEGRATE]
+        charges = q_hold @ charges + u_hold[:, 0] * second
+        held = iter(voltage_q @ charges + voltage_u[0] * second for (voltage_q, voltage_u), phase in maps
+                    if phase == HOLD)
+        rows.append([next(held) if phase == HOLD else row.pop(0) for _, phase in maps])
+    return numpy.array(rows)
+
+
 # H(z) FROM ALPHA AND BETA
 
 class Transfer:
@@ -332,15 +359,20 @@ def biquad_transfer(values, gain_first, gain_second, fs_hz, nagaraj_form="circui
 
 # FIGURES
 
-def notch(response, low_hz=45.0, high_hz=55.0, steps=200):
-    """Frequency of the least gain between low and high, and that gain in dB."""
+def notch(response, low_hz=45.0, high_hz=55.0, steps=200, strict=True):
+    """Frequency of the least gain between low and high, and that gain in dB.
+
+    A least gain at an end of the band is an error, or with strict=False that end.
+    """
 
     # coarse grid
     grid = numpy.linspace(low_hz, high_hz, steps + 1)
     magnitudes = [abs(response(f)) for f in grid]
     best = int(numpy.argmin(magnitudes))
     if best in (0, steps):
-        raise InputError(f"notch: no minimum between {low_hz:g} and {high_hz:g} Hz")
+        if strict:
+            raise InputError(f"notch: no minimum between {low_hz:g} and {high_hz:g} Hz")
+        return float(grid[best]), decibels(magnitudes[best])
 
     # ternary search around the grid minimum
     left, right = grid[best - 1], grid[best + 1]

@@ -1,12 +1,17 @@
 * ota open-loop bench: dc servo, .op and .ac into 10 pF
 
+* SUPPLIES
 vdda vdda 0 {vdd}
 vss vss 0 0
+
+* STIMULUS
 vcm vcm 0 1.2 ac 1
 ibias ibias vss 1u
+
+* DUT
 xdut vcm vfb vout ibias vdda vss ota
 
-* DC SERVO
+* DC SERVO AND LOAD
 * The inductor closes the loop at DC only, so .ac sees the open loop. The offset
 * source moves the output away from vcm for the output-range runs.
 lservo vout vofs 1e12
@@ -14,6 +19,7 @@ vofs vofs vfb 0
 cservo vfb vss 1
 cload vout vss 10p
 
+* MEASURES
 .control
 set noaskquit
 op
@@ -21,7 +27,7 @@ let idd_ua = -i(vdda)*1e6
 let offset_mv = (v(vout) - v(vcm))*1000
 print idd_ua offset_mv
 
-* OPEN LOOP AT VCM
+* open loop at vcm
 ac dec 20 0.1 100meg
 meas ac a0_db find vdb(vout) at=1
 set a0_vcm = "$&a0_db"
@@ -31,7 +37,7 @@ let ugf_khz = ugf/1000
 let phase_margin_deg = 180 + phase_ugf*180/pi
 print ugf_khz phase_margin_deg
 
-* OUTPUT RANGE
+* output range
 alter vofs dc=-0.6
 op
 ac dec 20 0.1 10
@@ -45,7 +51,7 @@ meas ac a0_high_db find vdb(vout) at=1
 let gain_ratio_high = 10^((a0_high_db - $a0_vcm)/20)
 print gain_ratio_high
 
-* INPUT COMMON-MODE CEILING
+* input common-mode ceiling
 * Tail current against vcm in unity gain; the ceiling is where it falls 5 % below
 * its value 200 mV under vcm. The 1 uA bias current is taken off the supply current.
 alter vofs dc=0
@@ -55,7 +61,7 @@ meas dc itail_ref find itail at=1.0
 let itail_limit = 0.95*itail_ref
 meas dc icm_max_v when itail=$&itail_limit cross=last
 
-* INPUT CAPACITANCES
+* input capacitances
 * Charge runs at the servo's operating point with vinp held by vcm. No element is added for
 * them, because any added node moves idd_ua in its eleventh digit. Instead the inductor is
 * cut to 1 nH, so that vofs drives 1 V ac between vinn and vout.
