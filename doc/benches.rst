@@ -1,7 +1,7 @@
 Schematic-level runs of the notch filter
 ========================================
 
-These runs take the filter's netlist as xschem writes it from the generated schematics (netlist/notch_filter.spice). Most of them are studies that set the design and the bench budgets, each repeated by ``make <study>`` into build/<study>/report.json. The PSRR bench at the end is the first bench of the filter's sign-off. All figures below come from the runs of ``make blocks``, ``make charge``, ``make tones``, ``make tones-one-pole`` and ``make probe`` on the filter netlist of commit ad92786, with one ngspice thread per run. Later commits put the OTA's input pair in its own n-well and renewed the capacitor plan for the new A0. Those studies were not run again on that netlist.
+These runs take the filter's netlist as xschem writes it from the generated schematics (netlist/notch_filter.spice). Most of them are studies that set the design and the bench budgets, each repeated by ``make <study>`` into build/<study>/report.json. The PSRR and response benches at the end are benches of the filter's sign-off. All figures below come from the runs of ``make blocks``, ``make charge``, ``make tones``, ``make tones-one-pole`` and ``make probe`` on the filter netlist of commit ad92786, with one ngspice thread per run. Later commits put the OTA's input pair in its own n-well and renewed the capacitor plan for the new A0. Those studies were not run again on that netlist.
 
 Bias and clock generator
 ------------------------
@@ -380,6 +380,155 @@ The shortest record that holds the figure within 0.5 dB of the 100-period record
 
 The second method, a plain DFT of the 100-period records, is in "Cross-checks".
 
+Response at every corner
+------------------------
+
+bench/notch_filter/response.sp is the bench of the rows notch_frequency, attenuation_50hz, passband_5hz and passband_500hz and of the stretch row notch_spread_mc. It starts from the z-model's steady state for a 100 mV, 50 Hz tone (build/bench/state_50hz.sp, written by ``make benches``). vin carries that tone and a new level for every half period, uniform within +-100 mV from a fixed seed (build/bench/levels.sp, written by ``wimprew levels``). Each level switches 1 us after its clock edge. The deck runs twice, the second time with ``alterparam`` turning the sign of the amplitude, which negates the levels, the tone and the .ic state together. v1, vout and vin are held 20 ns before every clock edge, that is at the end of each phase, behind ideal buffers.
+
+The post script (``python3 -m wimprew.response``) takes half the difference of the two runs, which cancels the switches' offset charge, and fits the model of ``wimprew.identify`` by linear least squares: v1 and vout at the end of phase 1 of the next period from their present values and the input at the end of both phases at lags -1, 0 and +1, eight terms a row with no constant. The first period is left out while the OTAs settle from the .ic state. The figures are computed from the fitted matrices for a continuous tone at its true sampling instants, the gains against the ideal z-model (ideal capacitors, infinite gain). The script exits non-zero on a missing, garbled or short record, on a second run that is not the first negated, and on a fit residual above 2 uV. A dead or detuned filter gets its figures printed.
+
+The holds close before the edge because the early phase's falling edge kicks v1 and vout with the summing switches' charge, and the OTA is still settling from that kick when the late phase falls. Holds on the late phases left a residual of 3.1 to 11 uV and put the notch at tt 2.7 % low at 12 periods. With the holds 20 ns ahead of the edge the residual is 0.11 to 0.36 uV at every corner and mismatch sample.
+
+The sign-off run of ``.ci/run`` on commit 5111c55 (16 periods a run) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch (Hz)
+     - At 50 Hz (dB)
+     - Gain error at 5 Hz (dB)
+     - Gain error at 500 Hz (dB)
+     - Residual (uV)
+   * - tt
+     - 50.0607
+     - 50.88
+     - -0.0125
+     - 0.0330
+     - 0.17
+   * - ss_cold
+     - 50.0617
+     - 51.80
+     - -0.0037
+     - 0.0346
+     - 0.23
+   * - ff_hot
+     - 50.0367
+     - 53.50
+     - -0.0114
+     - 0.0296
+     - 0.21
+   * - fs_hot
+     - 50.0727
+     - 49.04
+     - -0.0160
+     - 0.0352
+     - 0.20
+   * - sf_cold
+     - 50.0368
+     - 56.21
+     - -0.0045
+     - 0.0297
+     - 0.23
+
+Every row is met on the schematic, the notch by 0.43 Hz and the attenuation by 9.0 dB at fs_hot. The notch lies above 50 Hz at every corner because the schematic OTA lacks the gate-drain overlap that the prewarp takes from the OTA's layout (see The tt tone with the OTA's capacitances in the prewarp). The 40 mismatch samples at tt give a notch of 50.0648 Hz mean with a sigma of 0.0162 Hz, so 0.049 Hz (0.097 %) at 3 sigma, and 47.4 to 53.6 dB at 50 Hz. The stretch row notch_spread_mc prints as missed, because signoff reads its 3sigma statistic as the mean plus and minus 3 sigma (50.016 to 50.113 Hz) against the locked maximum of 0.25 Hz. The spread itself is a fifth of that maximum.
+
+The long record (``make characterise``, 64 periods a run, the datasheet's figures) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch (Hz)
+     - At 50 Hz (dB)
+     - Gain error at 5 Hz (dB)
+     - Gain error at 500 Hz (dB)
+   * - tt
+     - 50.0594
+     - 50.90
+     - -0.0133
+     - 0.0331
+   * - ss_cold
+     - 50.0649
+     - 51.47
+     - -0.0042
+     - 0.0346
+   * - ff_hot
+     - 50.0387
+     - 53.75
+     - -0.0117
+     - 0.0296
+   * - fs_hot
+     - 50.0726
+     - 49.19
+     - -0.0158
+     - 0.0353
+   * - sf_cold
+     - 50.0376
+     - 55.76
+     - -0.0049
+     - 0.0297
+
+The short record lies within -0.006 to +0.003 % of the long one at every corner. At tt the direct tone of ``make tones`` on the same filter and plan put the notch at 50.0588 Hz (above), so the short record reads +0.004 % and the long one +0.001 % from it, inside the short record's 0.05 % line. The same tone read 51.12 dB at 50 Hz, against 50.88 dB from the short record and 50.90 dB from the long one. The gains at 5 and 500 Hz have no second method yet: the direct 500 Hz tone of the cross-checks is not built (``unbuilt:crosscheck``).
+
+Record length and the simulator's error
+---------------------------------------
+
+``make simulator-error`` runs the deck at tt for 64 periods at reltol 1e-4 and at 1e-6 and writes the difference of the two, at the sampling instants, to tests/cases/response/simulator_error.json. It is 0.23 uV rms on v1 and 0.50 uV on vout. The fit's tests add it to z-model data from the deck's own stimulus, with a charge each period that moves v1 by 1.54 mV and vout by 0.70 mV in a single run. ``python3 -m wimprew.response --fit-study`` prints the errors per record length, for the drawn plan and for C1 detuned to 55 and 40 dB at 50 Hz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Periods
+     - Notch error (%)
+     - Attenuation error near 69 dB (dB)
+     - near 55 dB (dB)
+     - near 40 dB (dB)
+   * - 12
+     - +0.167
+     - -30.1
+     - -16.2
+     - -2.51
+   * - 14
+     - +0.193
+     - -24.5
+     - -9.58
+     - +2.05
+   * - 16
+     - +0.047
+     - -18.0
+     - -4.35
+     - +0.43
+   * - 18
+     - +0.008
+     - -28.8
+     - -15.2
+     - -3.12
+   * - 20
+     - +0.058
+     - -26.8
+     - -13.1
+     - -1.64
+   * - 24
+     - -0.012
+     - -21.0
+     - -8.20
+     - -0.90
+   * - 32
+     - -0.012
+     - -7.40
+     - -1.61
+     - -0.25
+   * - 64
+     - +0.001
+     - -0.47
+     - +0.06
+     - +0.02
+
+The notch error is the worst of the three depths. 16 periods is the shortest record within 0.05 %, and the sign-off uses it. 12 periods, as first planned, reads +0.17 %. The error does not fall steadily with the record (20 periods read +0.058 %), so 16 periods passes the line by a small margin, on one measured error at tt. The attenuation of a deep notch reads low, which errs on the safe side. Near 40 dB the short record reads 0.43 dB high. Applied as white error of the same size (0.3 uV) to other stimuli, the 16-period pair scatters by up to 1.1 % (median 0.23 %). The simulator's error on this stimulus is far from white, and the short record holds only because of that. This case is listed in signoff/pending as ``miss:response_white_error``. The long record holds 0.01 % either way.
+
+With a single run and no constant term the fit leaves more than 200 uV of residual, so it is refused. At 10 periods the eight terms are fitted exactly and no residual is left to judge, so the script refuses records that short. A z-model with C6 sampling vin in phase 2 (the second review's first case) reads 34.5 dB at 50 Hz through the same fit, and the filter's arrangement reads 138 dB.
+
 Bench budget
 ------------
 
@@ -400,5 +549,11 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 30
      - 150
      - 92
+   * - response
+     - 5 and 40 samples at tt
+     - 2 x 16
+     - 41
+     - about 2,100
+     - about 1,060
 
-The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. A whole ``.ci/run`` on a fresh clone of commit cde7e91 under ``taskset -c 0,1`` took 120 s (181 CPU s), of which the filter's sign-off took 89 s, against the 45 minutes allowed. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
+The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s, against the 45 minutes allowed. Over the whole run the two cores were busy 1.95 of the time, so the filter's own run keeps both cores nearly full. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-We keep one entry here for each finding of the review of the architecture ("Wimprew architecture"), with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan, the filter's schematic and its PSRR bench are built. Where the last column names a part that is not built yet, that part will carry the finding.
+We keep one entry here for each finding of the review of the architecture ("Wimprew architecture"), with its failing case, the fix and what carries it. The OTA, the prewarp, the z-model, the capacitor plan, the filter's schematic and its PSRR and response benches are built. Where the last column names a part that is not built yet, that part will carry the finding.
 
 Findings of the review
 ----------------------
@@ -19,7 +19,7 @@ Findings of the review
      - The zeros sit 0.0377 rad from z = 1, so a generic least-squares fit of H(z) scatters the notch by 27 % at 10 uV of sample error and reads 18 to 45 dB at 50 Hz for an ideal notch of 138 dB. A transistor-level run is 15 to 40 uV off at its sampling instants, and the residual never trips the poor-fit exit.
      - high
      - Structured output-error fit (notch and pole angle and radius, gain, offset) started from the z-model, which holds the notch within 0.01 % at 30 uV. A measurement line of 0.01 % in the budget and one direct 50 Hz tone as the cross-check.
-     - The response bench with its fit tests on z-model data with 30 uV error, an offset and a drift, plus the noise-free case. Neither it nor the direct 50 Hz tone of the cross-checks is built, and signoff/pending lists them as ``unbuilt:benches`` and ``unbuilt:crosscheck``.
+     - The response bench's fit (``wimprew.identify``) with its tests on z-model data: noise-free, with the switches' charge each period and with the simulator's error measured on the bench's own stimulus ("Schematic-level runs of the notch filter", Response at every corner). The finding's output-error fit was replaced by the state-space fit of R1 and R5. The direct 50 Hz tone of the cross-checks is not built (``unbuilt:crosscheck``), and ``make tones`` stands in for it at tt.
    * - D2
      - With only two phases, the signal-side and summing-side switches of a branch open on the same edge. Their charge moves the effective C3 and C6 by about -0.65 % at tt and -0.12 % at ss_cold, which puts the notch at 49.67 Hz with 37.7 dB and leaves a corner spread of 0.5 % that no single prewarp removes.
      - high
@@ -86,7 +86,7 @@ The review also found these sound, so they need no entry: leakage of an off swit
 Findings of the revised architecture's review
 ---------------------------------------------
 
-The review of the revised architecture added findings M1 to M4 and R1 to R5. M1, M2 and M4 are carried. The others belong to the response and startup benches and the bench budget, which are not built (``unbuilt:benches``), and get their rows here with them.
+The review of the revised architecture added findings M1 to M4 and R1 to R5. M1, M2, M4, R1, R2, R4 and R5 are carried. M3 and R3 belong to the startup bench, which is not built (``unbuilt:benches``), and get their rows here with it.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The review of the revised architecture added findings M1 to M4 and R1 to R5. M1,
      - The first transistor tone at tt put the notch well below the z-model's ("Schematic-level runs of the notch filter", First proof at tt). The gate-drain overlap of the OTA's inverting input pair couples each integrator's output to its x node in both phases and lowers the Nagaraj-86 alpha by about 0.38 %, and BSIM4's operating-point cgd (8 aF) does not show it.
      - high
      - The OTA bench measures the input and gate-drain capacitances at every corner, ``wimprew gain`` carries them into the gain table, and the z-model and the prewarp take both ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). The corner check is the z-model's notch at every corner within 0.15 %.
-     - The VCVS biquad at gain 100 with 0, 5 and 50 fF of gate-drain capacitance against the z-model ("Z-model and the FGI integrators", The biquad at VCVS gain 100, and ``test_zmodel_matches_ngspice_with_the_ota_capacitances``). The tt tone with the OTA's extracted cell ("Schematic-level runs of the notch filter", The tt tone with the OTA's capacitances in the prewarp, ``make tones-extracted``). The rows gate_drain_capacitance and input_capacitance of signoff/ota.toml. The response rows at every corner belong to the response bench, which is not built.
+     - The VCVS biquad at gain 100 with 0, 5 and 50 fF of gate-drain capacitance against the z-model ("Z-model and the FGI integrators", The biquad at VCVS gain 100, and ``test_zmodel_matches_ngspice_with_the_ota_capacitances``). The tt tone with the OTA's extracted cell ("Schematic-level runs of the notch filter", The tt tone with the OTA's capacitances in the prewarp, ``make tones-extracted``). The rows gate_drain_capacitance and input_capacitance of signoff/ota.toml. The response rows at every corner, met on the schematic by the sign-off's response bench.
    * - M2
      - KLU with gear integration cost more than ten times the CPU seconds a clock period of the filter at tt that trapezoidal integration with Sparse 1.3 costs at the same reltol.
      - medium
@@ -112,11 +112,32 @@ The review of the revised architecture added findings M1 to M4 and R1 to R5. M1,
      - high
      - The input pair sits in its own n-well, tied to the tail node, in both OTAs (schematic from the sizing code, and the OTA layout with a second well).
      - The psrr bench in the filter's sign-off, which meets psrr_1khz at every corner and misses it with the well on vdda (``make psrr-wells``, "Schematic-level runs of the notch filter", Supply rejection at 1 kHz). The OTA stays signed off with its new layout ("OTA", Results).
+   * - R1
+     - A linear state-space fit over 16 periods of v1 and vout, with a few +-100 mV steps and a 50 Hz tone, scatters the notch by 0.14 to 1.4 % at 1 uV of white sample error.
+     - high
+     - A new random level on vin for every half period, switched 1 us after each clock edge, plus the 50 Hz tone, and a model with the input at the end of both phases at lags -1, 0 and +1.
+     - ``tests/test_identify.py``: noise-free z-model data fit to rounding, and the deck's own stimulus with the switches' charge and the measured simulator error holds the notch within 0.05 % at the short record (16 periods) and 0.01 % at the long one (64), at notch depths of 69, 55 and 40 dB. The short record against the long one at every corner and against the direct tone at tt ("Schematic-level runs of the notch filter", Response at every corner, and Record length and the simulator's error). White error of the same size still scatters the short record (``miss:response_white_error``).
+   * - R2
+     - Run 55 times at 127 periods, the response deck alone would take about 16,000 CPU s against 2,500.
+     - high
+     - The short record of two runs, each a few periods long, about 50 CPU s for the deck. The Monte Carlo count and the binding rows stay.
+     - The bench budget table ("Schematic-level runs of the notch filter", Bench budget): 41.4 CPU s a deck at 16 periods, and the step times of ``.ci/run`` under ``taskset -c 0,1``, 20 minutes in all with the 40 samples.
+   * - R4
+     - 900 plus 5,000 CPU s take 49 minutes on two fully busy cores, and the notch budget's lines added up to 0.38 % while its text claimed 0.35 %.
+     - medium
+     - The budget is wall time on two cores, with the parallel factor of the filter's run written beside the step times. The notch budget carries the short record's measurement line of 0.05 % and adds up to 0.42 %.
+     - The step times of ``.ci/run`` under ``taskset -c 0,1`` and its parallel factor of 1.95 in the bench budget. The short record holds its 0.05 % line in the fit's tests and against the long record at every corner.
+   * - R5
+     - The switches inject a constant charge every period (1.54 mV a period on v1 and 0.70 mV on vout). With it, the eight-term model of a single run puts the notch 11.5 % off, and a constant term only brings it to -0.12 to +0.29 %.
+     - high
+     - Two runs of opposite sign, the second with the levels, the tone and the .ic state negated, fitted on half their difference without a constant.
+     - ``tests/test_identify.py``: a single run with that charge leaves more than 200 uV of residual and is refused by the post script's 2 uV limit, and a pair holds the notch. The post script refuses a second run that is not the first negated.
+
 
 Cases from a second review
 --------------------------
 
-A second reading of the architecture found three more cases, by reading alone. The benches and the monitor that must keep these rules are not built, and each case is listed in signoff/pending under the key in the first column. Only the first case has been simulated, on the z-model.
+A second reading of the architecture found three more cases, by reading alone. The first is carried by the response bench. The clear bench and the monitor that must keep the other two are not built, and each of those is listed in signoff/pending under the key in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +146,9 @@ A second reading of the architecture found three more cases, by reading alone. T
    * - Key
      - Case
      - Rule
-   * - miss:review2_continuous_tone
-     - The architecture never says in which phase C6 samples vin. If C6 samples in phase 2 while C7 and vout are read at the end of phase 1, a continuous tone sees the numerator ``C7 (1 - z^-1)^2 + (C3 C6 / C1) z^(-1/2)`` in place of ``z^-1``. At 50 Hz the half-period skew is 0.0188 rad, which with Q = 1 leaves a gain of 0.0188 (34.5 dB of attenuation). The response bench holds vin between steps, so both samples agree, the fit sees ``z^-1`` and the row passes at every corner.
-     - C6 samples vin at the end of phase 1, when vout is read. attenuation_50hz_db is also taken from a continuous 50 Hz tone at every corner, beside the stepped fit. The rebuilt arrangement already charges C6 in phase 1 ("Z-model and the FGI integrators", Switch arrangement), and its z-model with the OTA's capacitances gives 58.9 dB for vin stepped at the start of phase 2, about 10 dB less than for a continuous tone (``make vcvs``). The row stays listed until the response bench takes the continuous tone.
+   * - review2_continuous_tone (carried)
+     - The architecture never says in which phase C6 samples vin. If C6 samples in phase 2 while C7 and vout are read at the end of phase 1, a continuous tone sees the numerator ``C7 (1 - z^-1)^2 + (C3 C6 / C1) z^(-1/2)`` in place of ``z^-1``. At 50 Hz the half-period skew is 0.0188 rad, which with Q = 1 leaves a gain of 0.0188 (34.5 dB of attenuation). A bench that holds vin between steps samples the same value in both phases, so its fit sees ``z^-1`` and the row passes at every corner.
+     - C6 samples vin at the end of phase 1, when vout is read ("Z-model and the FGI integrators", Switch arrangement). The response bench carries a continuous 50 Hz tone and computes the figures for a continuous tone at its true sampling instants. ``test_c6_sampling_in_phase_2_reads_below_40_db`` runs the same fit on a z-model with C6 sampling in phase 2, which reads 34.5 dB, and on the filter's arrangement, which reads 138 dB.
    * - miss:review2_clr_release
      - With both rails rising in 1 us, the monitor's bias can be up after 100 us while the filter's bias takes up to 2 ms, which startup_bias still allows. For about 16 clock periods the switches run with weak OTAs and C1 and C2 collect wrong charge, which decays with the 6.4 ms pole time constant. The output must be within 20 mV two periods after clr falls, but the startup bench drives clr itself and can pass.
      - clr is held until both rails and the filter's bias are good, or for a guaranteed delay of more than 2 ms after both rails are up. startup_output is measured with the monitor driving clr.

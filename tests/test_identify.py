@@ -15,7 +15,6 @@ IDEAL = identify.ideal_response(DESIGN["capacitors"], FS)
 NODES = (("v1", zmodel.INTEGRATE), ("v2", zmodel.INTEGRATE))
 SHORT, LONG = response.SHORT_PERIODS, 64
 SIMULATOR_ERROR_V = 1e-6        # rms at the sampling instants, above the measured reltol 1e-4 error
-DRIFT_V = (1.54e-3, 0.70e-3)    # v1 and vout a period from the switches' charge, from the z-model's steady state
 
 
 def network(values=PLAN, **options):
@@ -36,18 +35,7 @@ def stimulus(periods, seed, amplitude=0.1):
 
 
 def switch_charge(net):
-    """A charge on C1 and C2 each period that moves v1 and vout by DRIFT_V in the first period."""
-    names = [name for name, _, _ in net.capacitors]
-    columns = []
-    for name in ("C1", "C2"):
-        charge = numpy.zeros(len(names))
-        charge[names.index(name)] = 1.0
-        first = zmodel.sampled(net, [0.0, 0.0], [0.0, 0.0], NODES, charge)
-        columns.append(first[1] - first[0])
-    scale = numpy.linalg.solve(numpy.array(columns).T, DRIFT_V)
-    charge = numpy.zeros(len(names))
-    charge[names.index("C1")], charge[names.index("C2")] = scale
-    return charge
+    return response.switch_charge(net)
 
 
 def pair(net, periods, seed, error_v=0.0, charge=None):
@@ -102,17 +90,11 @@ def test_a_single_run_with_switch_charge_is_flagged_by_its_residual():
         response.judge(identify.figures(model, IDEAL, FS))
 
 
-def deck_pair(values, periods, error=True):
+def deck_pair(values, periods):
     """The deck's own stimulus through the z-model, with the switches' charge and the simulator's
-    error measured on that stimulus (reltol 1e-4 against 1e-6 at tt) added to half the difference."""
-    net = network(values)
-    charge = switch_charge(net)
-    phase1, phase2 = response.deck_inputs(FS, periods)
-    plus, minus = (zmodel.sampled(net, sign * phase1, sign * phase2, NODES, charge) for sign in (1, -1))
-    states = identify.paired(plus, minus)
-    if error:
-        states = states + response.read_error(ROOT / response.ERROR_CASE)[:periods]
-    return identify.fit(states, phase1, phase2)
+    error measured on that stimulus (reltol 1e-4 against 1e-6 at tt)."""
+    error = response.read_error(ROOT / response.ERROR_CASE)
+    return response.deck_fit(network(values), FS, periods, error)
 
 
 # detuned by C1 so that the notch at 50 Hz is about 69, 55 and 40 dB deep

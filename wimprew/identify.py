@@ -88,7 +88,9 @@ def decibels(value):
 
 def figures(model, ideal, fs_hz):
     """The response rows' figures from a fitted model; a dead or detuned filter still gets them."""
-    response = lambda frequency: model.response(frequency, fs_hz)  # noqa: E731
+    def response(frequency_hz):
+        return model.response(frequency_hz, fs_hz)
+
     notch_hz, _ = zmodel.notch(response, *NOTCH_BAND_HZ, strict=False)
     return {
         "notch_hz": notch_hz,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import InputError, charge, identify, prewarp, spice
+from . import InputError, capplan, charge, identify, prewarp, spice, zmodel
 from .inputs import write_json
 from .psrr import read_settings
 
@@ -25,6 +25,7 @@ SHORT_PERIODS = 16          # the deck's periods, which the sign-off runs
 LONG_PERIODS = 64
 BENCH = Path("bench/notch_filter/response.sp")
 ERROR_CASE = Path("tests/cases/response/simulator_error.json")
+DRIFT_V = (1.54e-3, 0.70e-3)   # v1 and vout a period from the switches' charge, from the z-model's steady state
 TOLERANCES = (1e-4, 1e-6)     # the sign-off's reltol, and the reference of the simulator error study
 
 
@@ -174,6 +175,54 @@ def simulator_error(folder="build/response_error", periods=LONG_PERIODS, out=ERR
     return report
 
 
+def switch_charge(network, drift_v=DRIFT_V, nodes=(("v1", 0), ("v2", 0))):
+    """A charge on C1 and C2 each period that moves v1 and vout by drift_v in the first period."""
+    names = [name for name, _, _ in network.capacitors]
+    columns = []
+    for name in ("C1", "C2"):
+        charge = numpy.zeros(len(names))
+        charge[names.index(name)] = 1.0
+        first = zmodel.sampled(network, [0.0, 0.0], [0.0, 0.0], nodes, charge)
+        columns.append(first[1] - first[0])
+    scale = numpy.linalg.solve(numpy.array(columns).T, drift_v)
+    charge = numpy.zeros(len(names))
+    charge[names.index("C1")], charge[names.index("C2")] = scale
+    return charge
+
+
+def deck_fit(network, fs_hz, periods, error=None):
+    """The deck's own stimulus through the z-model, with the switches' charge in both runs and the
+    simulator's error added to half their difference, fitted as the post script fits it."""
+    charge = switch_charge(network)
+    phase1, phase2 = deck_inputs(fs_hz, periods)
+    plus, minus = (zmodel.sampled(network, sign * phase1, sign * phase2, charge=charge) for sign in (1, -1))
+    states = identify.paired(plus, minus)
+    if error is not None:
+        states = states + error[:periods]
+    return identify.fit(states, phase1, phase2)
+
+
+def fit_study(lengths=(12, 14, 16, 18, 20, 24, 32, 64), depths=(1.0, 1.0016, 1.0098)):
+    """Notch and attenuation errors of the fit per record length, on the z-model of the plan with C1
+    detuned to three notch depths, at the simulator error measured on the deck's stimulus."""
+    design = prewarp.read_design("design/filter.toml")
+    fs_hz, gain = design["fs_hz"], design["gain"]
+    ideal = identify.ideal_response(design["capacitors"], fs_hz)
+    plan = capplan.realised_values(capplan.read_plan("design/plan.json"))
+    error = read_error()
+    print("periods  depth_db  notch_error_%  attenuation_error_db  residual_uv")
+    for scale in depths:
+        values = dict(plan, C1=plan["C1"] * scale)
+        network = zmodel.biquad_network(values, gain["a0"], gain["a0"], cin=gain["cin"], cgd=gain["cgd"])
+        model_response = zmodel.Response(network, fs_hz)
+        notch = zmodel.notch(model_response)[0]
+        depth = -zmodel.decibels(model_response(50.0))
+        for length in lengths:
+            found = identify.figures(deck_fit(network, fs_hz, length, error), ideal, fs_hz)
+            print(f"{length:7d}  {depth:8.2f}  {100 * (found['notch_hz'] / notch - 1):+13.4f}  "
+                  f"{found['attenuation_50hz_db'] - depth:+20.2f}  {found['fit_residual_uv']:11.3f}")
+
+
 def read_error(path=ERROR_CASE):
     """The measured simulator error as (periods, 2) volts of v1 and vout."""
     data = json.loads(Path(path).read_text())
@@ -193,6 +242,9 @@ def main(argv=None):
         return 1
     if argv[:1] == ["--simulator-error"]:
         simulator_error()
+        return 0
+    if argv[:1] == ["--fit-study"]:
+        fit_study()
         return 0
     try:
         found = measure(folder)

@@ -10,7 +10,7 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 |---|---|
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR bench is in signoff and meets psrr_1khz on the schematic at every corner. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR and response benches are in signoff and meet psrr_1khz, notch_frequency, attenuation_50hz, passband_5hz and passband_500hz on the schematic at every corner, with the 40-sample Monte Carlo at tt. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
@@ -44,7 +44,9 @@ To print the FGI paper's Table 1 and Table 2 beside our figures, point `PAPER` a
 
 Every command checks its input files before it computes anything. A malformed input (a missing or unknown key, an infinite or NaN number, a name given twice, a corner flagged by the corner check) stops it with a non-zero exit and one line that names the file, the table and the key or corner, and nothing is written. tests/cases/inputs holds one case of each kind.
 
-`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady state for the PSRR bench, by `wimprew state`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+
+`make characterise` runs the response bench with the long record (64 periods a run) at every corner and copies signoff's table of it to build/characterise, `make mc SEEDS=300` runs 300 mismatch samples at tt, and `make simulator-error` writes the simulator's own error on the response bench's stimulus to tests/cases/response, where the fit's tests read it. These run outside CI.
 
 The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. Their figures are in Schematic-level runs of the notch filter.
 
@@ -52,7 +54,7 @@ The schematic-level studies of the filter run outside CI, each into build/<study
 
 | folder | contents |
 |---|---|
-| wimprew/ | the sizing tool (`wimprew size`, `plan`, `gain`, `prewarp`, `vcvs`, `state` and the studies) and the benches' post scripts |
+| wimprew/ | the sizing tool (`wimprew size`, `plan`, `gain`, `prewarp`, `vcvs`, `state`, `levels` and the studies), the response fit (`identify`) and the benches' post scripts |
 | design/ | sizing inputs and the generated sizing views |
 | xschem/ | schematics and symbols, all generated by `wimprew size` |
 | bench/ | ngspice testbenches: bench/ota and bench/notch_filter hold the sign-off benches of each cell, bench/studies the decks of the studies (vcvs: ideal switches and VCVS op-amps, for the z-model only; charge: our switches with a one-pole op-amp model; cells: bias and clock generator; the direct tones) |
