@@ -88,6 +88,9 @@ crosscheck: netlist benches
 	$(PYTHON) -m wimprew.crosscheck
 	signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at periods=100
 	$(PYTHON) -m wimprew.psrr --study $(PSRR_SIM)/tt_periods_100.0
+	signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0
+	signoff sim signoff/notch_filter.toml supply --corner tt --schematic --samples 0
+	$(PYTHON) -m wimprew.filtercheck
 
 # SCHEMATIC-LEVEL STUDIES, outside CI; each writes build/<study>/report.json
 blocks charge probe tones solver: netlist

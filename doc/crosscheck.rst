@@ -3,6 +3,17 @@ Cross-checks
 
 Each figure that our own scripts compute from a simulation is compared once, at tt, with a second method. ``make crosscheck`` runs them all outside CI. The OTA's A0, unity-gain frequency and capacitances against hand figures are in "OTA" (Cross-check).
 
+Fitted figures of the filter
+----------------------------
+
+The figures of the response and supply benches are compared at tt on the schematic netlist, each with a second method of its own. The response bench's notch, 50 Hz attenuation and 500 Hz gain are set against direct tones on the filter deck. Each tone starts from the z-model's steady state for the drawn plan at the typical A0, with the OTA's input and gate-drain capacitances, and a run without input is subtracted from it to remove the filter's own settling from its offsets. The notch is taken from the 50 Hz tone alone as 50 - Re(H(50)/H'(50)), where H is the measured response and H' the slope of the z-model's response at 50 Hz. On the z-model with C1 detuned by 1 %, where the true notch lies 0.25 Hz from 50 Hz, this is within 0.002 Hz of it. The 500 Hz gain is compared with the ideal z-model as the response bench compares it. The 5 Hz gain has no tone of its own and shares the 500 Hz gain's method.
+
+The supply bench prints both of its figures in one run. The operating point is taken with clr asserted and the clock at rest, so idd_ua must read above idd_op_ua by the clock's dynamic current on vddd.
+
+``make crosscheck`` runs both benches with ``signoff sim`` and then ``python3 -m wimprew.filtercheck``, which runs the tones in build/crosscheck/filter and writes the table below. It exits non-zero when a difference is outside its limit or an input is missing. The limits are tight enough to catch a factor of 2 or a swapped sense. The PSRR row repeats the tt figures of the next section.
+
+.. include:: crosscheck_table.rst
+
 PSRR at 1 kHz
 -------------
 

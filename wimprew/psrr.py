@@ -89,12 +89,18 @@ def figures(plus, minus, settings, poles):
 
 # SIGN-OFF RUN
 
-def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
+def plan_network(design_path="design/filter.toml", plan_path="design/plan.json"):
+    """The z-model of the drawn plan at A0(tt) with the OTA's capacitances, and the clock frequency."""
     design = prewarp.read_design(design_path)
     values = capplan.realised_values(capplan.read_plan(plan_path))
     gain = design["gain"]
     network = zmodel.biquad_network(values, gain["a0"], gain["a0"], cin=gain["cin"], cgd=gain["cgd"])
-    return zmodel.Response(network, design["fs_hz"]).poles()
+    return network, design["fs_hz"]
+
+
+def model_poles(design_path="design/filter.toml", plan_path="design/plan.json"):
+    network, fs_hz = plan_network(design_path, plan_path)
+    return zmodel.Response(network, fs_hz).poles()
 
 
 def measure(folder, poles):

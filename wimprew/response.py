@@ -64,7 +64,7 @@ def deck_inputs(fs_hz, periods, amplitude=0.1, tone_hz=50.0, seed=LEVEL_SEED):
 
 # READING THE RUN
 
-def sampled(path, settings):
+def sampled(path, settings, columns=COLUMNS, phase2=PHASE2):
     """Each column at the end of its phase, read a quarter period after that phase ends."""
     path = Path(path)
     period = settings["period_ns"] * 1e-9
@@ -75,14 +75,14 @@ def sampled(path, settings):
         table = numpy.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise InputError(f"{path}: cannot be read ({error})") from None
-    if table.shape[1] != 1 + len(COLUMNS):
-        raise InputError(f"{path}: {table.shape[1]} columns, expected time and {', '.join(COLUMNS)}")
+    if table.shape[1] != 1 + len(columns):
+        raise InputError(f"{path}: {table.shape[1]} columns, expected time and {', '.join(columns)}")
     if not numpy.all(numpy.isfinite(table)):
         raise InputError(f"{path}: a sample is not a number")
     time = table[:, 0]
     found = {}
-    for index, name in enumerate(COLUMNS, 1):
-        offset = 1.25 if name in PHASE2 else 0.75
+    for index, name in enumerate(columns, 1):
+        offset = 1.25 if name in phase2 else 0.75
         picked = []
         for n in range(count):
             instant = (n + offset) * period
