@@ -431,7 +431,7 @@ The sign-off run of ``.ci/run`` on commit 5111c55 (16 periods a run) gives:
      - 0.0297
      - 0.23
 
-Every row is met on the schematic, the notch by 0.43 Hz and the attenuation by 9.0 dB at fs_hot. The notch lies above 50 Hz at every corner because the schematic OTA lacks the gate-drain overlap that the prewarp takes from the OTA's layout (see The tt tone with the OTA's capacitances in the prewarp). The 40 mismatch samples at tt give a notch of 50.0648 Hz mean with a sigma of 0.0162 Hz, so 0.049 Hz (0.097 %) at 3 sigma, and 47.4 to 53.6 dB at 50 Hz. The stretch row notch_spread_mc prints as missed, because signoff reads its 3sigma statistic as the mean plus and minus 3 sigma (50.016 to 50.113 Hz) against the locked maximum of 0.25 Hz. The spread itself is a fifth of that maximum.
+Every row is met on the schematic, the notch by 0.43 Hz and the attenuation by 9.0 dB at fs_hot. The notch lies above 50 Hz at every corner because the schematic OTA lacks the gate-drain overlap that the prewarp takes from the OTA's layout (see The tt tone with the OTA's capacitances in the prewarp). The 40 mismatch samples at tt give a notch of 50.0648 Hz mean with a sigma of 0.0162 Hz, so 0.049 Hz (0.097 %) at 3 sigma, and 47.4 to 53.6 dB at 50 Hz. The stretch row notch_spread_mc prints as missed, because signoff reads its 3sigma statistic as the mean plus and minus 3 sigma (50.016 to 50.113 Hz) against the locked maximum of 0.25 Hz. The spread itself is a fifth of that maximum. ``make mc SEEDS=300`` (300 samples at tt on the same deck, commit 5111c55) gives 50.0603 Hz mean, a sigma of 0.0165 Hz and so 0.050 Hz (0.099 %) at 3 sigma, with every sample between 50.014 and 50.103 Hz and 47.2 to 56.1 dB at 50 Hz. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it. The 300 samples took 13,970 CPU s.
 
 The long record (``make characterise``, 64 periods a run, the datasheet's figures) gives:
 
@@ -529,6 +529,72 @@ The notch error is the worst of the three depths. 16 periods is the shortest rec
 
 With a single run and no constant term the fit leaves more than 200 uV of residual, so it is refused. At 10 periods the eight terms are fitted exactly and no residual is left to judge, so the script refuses records that short. A z-model with C6 sampling vin in phase 2 (the second review's first case) reads 34.5 dB at 50 Hz through the same fit, and the filter's arrangement reads 138 dB.
 
+Supply current
+--------------
+
+bench/notch_filter/supply.sp holds clr for the operating point, releases it a quarter period from a clock edge, and averages the charge drawn from vdda and vddd over four whole clock periods after the first. idd_ua is the sum of both. The same run prints idd_op_ua, the supply current of the operating point with clr held, which ``make crosscheck`` compares with it. At tt the filter draws 8.613 uA, of which 8.304 uA on vdda (the two OTAs and the bias, equal to the operating point within 0.1 nA) and 0.310 uA on vddd (the clock generator's and switches' dynamic current), against the specification's 100 uA. A run costs 5.6 CPU s.
+
+Clear
+-----
+
+bench/notch_filter/clear.sp starts with both integrators charged (the .ic state and the operating point put v1 and vout 0.96 to 1.32 V from vcm), asserts clr for one period from a quarter period into period 2 with the clock running, and releases it as a 100 mV, 50 Hz tone crosses zero. The holds are those of the response bench. The post script (``python3 -m wimprew.clear``) compares v1 and vout at the end of each phase 1 from the release on with the z-model's response from rest to the sampled tone, and prints the difference two periods after clr rises (v1_error_mv, vout_error_mv) and the largest vout difference over the nine periods from the release (release_error_mv). The rows clear_v1 and clear_vout are the project's own, within the 20 mV of startup_output. They are stretch rows, printed at every corner, and two [[goal]] entries hold the worst corner of each to 20 mV, because an own binding row would fail on the missing layout and the pending list cannot take a row for it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - v1 (mV)
+     - vout (mV)
+     - vout after release, largest (mV)
+   * - tt
+     - 13.6
+     - 1.36
+     - 6.9
+   * - ss_cold
+     - 9.1
+     - 0.94
+     - 5.5
+   * - ff_hot
+     - 13.7
+     - 1.31
+     - 7.5
+   * - fs_hot
+     - 13.7
+     - 1.18
+     - 6.3
+   * - sf_cold
+     - 19.1
+     - 2.12
+     - 8.5
+
+These come from ``signoff sim signoff/notch_filter.toml clear --schematic`` on commit e970f69. The errors do not depend on the charge before clr (sf_cold gives 19.06 mV on v1 with the .ic charge at 0, 0.25 and 0.5 V), so the clear is complete, and what is left is the charge that the clear switches inject as clr falls plus the switches' offset drift on v1 (1.85 mV a period at sf_cold). The v1 row is met by only 0.9 mV at sf_cold. A clear switch across C2 wired open (tests/faults/c2_clear_open.patch, applied to a copy by ``tests/test_clear_fault.py``) leaves vout 228 mV off at tt and the row missed. A run costs 17 CPU s.
+
+Faults of the filter
+--------------------
+
+Two faults are planted on the schematic by [[fault]] entries of signoff/notch_filter.toml, each a patch applied to a copy and rebuilt with ``make renew netlist benches``. Their item is the row's schematic item, because the row itself already fails on the missing layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Predicted ("Z-model and the FGI integrators", Fault predictions)
+     - Seen at tt
+     - Fails
+   * - c1_unit_removed
+     - the capacitor plan draws C1 with one unit fewer
+     - 50.981 Hz (+1.96 %), 28.1 dB
+     - 51.048 Hz (+1.97 % from 50.061 Hz), 27.5 dB
+     - notch_frequency/schematic
+   * - ki89_phase_swapped
+     - C4 and C5 take vout at the end of phase 2 and give their charge in phase 1
+     - 50.466 Hz (+0.93 %), 31.2 dB
+     - 50.506 Hz (+0.89 %), 30.9 dB
+     - attenuation_50hz/schematic
+
+The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy. Each fault run of the sign-off simulates its row alone at the five corners, one run at a time.
+
 Bench budget
 ------------
 
@@ -555,5 +621,17 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 41
      - about 2,100
      - about 1,060
+   * - supply
+     - 5
+     - 1 x 5
+     - 5.6
+     - 28
+     -
+   * - clear
+     - 5
+     - 1 x 12.5
+     - 17
+     - 86
+     -
 
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s, against the 45 minutes allowed. Over the whole run the two cores were busy 1.95 of the time, so the filter's own run keeps both cores nearly full. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).

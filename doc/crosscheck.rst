@@ -10,7 +10,7 @@ The figures of the response and supply benches are compared at tt on the schemat
 
 The supply bench prints both of its figures in one run. The operating point is taken with clr asserted and the clock at rest, so idd_ua must read above idd_op_ua by the clock's dynamic current on vddd.
 
-``make crosscheck`` runs both benches with ``signoff sim`` and then ``python3 -m wimprew.filtercheck``, which runs the tones in build/crosscheck/filter and writes the table below. It exits non-zero when a difference is outside its limit or an input is missing. The limits are tight enough to catch a factor of 2 or a swapped sense. The PSRR row repeats the tt figures of the next section.
+``make crosscheck`` runs both benches with ``signoff sim`` and then ``python3 -m wimprew.filtercheck``, which runs the tones in build/crosscheck/filter and writes the table below, here from the tree of commit e970f69. It exits non-zero when a difference is outside its limit or an input is missing. The limits are tight enough to catch a factor of 2 or a swapped sense. The PSRR row repeats the tt figures of the next section.
 
 .. include:: crosscheck_table.rst
 

@@ -54,12 +54,12 @@ Findings of the review
      - The notch zeros do not depend on C2. A C2 unit removed through the shared plan changes schematic and layout alike, so LVS passes, and only the poles and the 500 Hz gain move, inside every binding row.
      - medium
      - The fault is planted in the layout script only, so LVS sees 24.73 against 25.73 units (3.9 % against a 1 % match). The same removal through the plan is recorded here as caught by no binding row. Our own C1-unit fault through the plan moves the notch instead.
-     - The z-model predicts both removals ("Z-model and the FGI integrators", Fault predictions): C2 moves the poles and the 500 Hz gain with the notch unchanged, and C1 moves the notch. [[fault]] c2_unit_removed, fails lvs (filter layout). [[fault]] c1_unit_removed, fails spec:notch_frequency (capacitor plan and response bench).
+     - The z-model predicts both removals ("Z-model and the FGI integrators", Fault predictions): C2 moves the poles and the 500 Hz gain with the notch unchanged, and C1 moves the notch. [[fault]] c2_unit_removed, fails lvs (filter layout, not built). [[fault]] c1_unit_removed, a patch to the capacitor plan, fails notch_frequency on the schematic (51.048 Hz at tt, +1.97 %).
    * - D9
      - In the ideal z-model, reading v2 half a period late or early through C4 and C5 moves only the poles. The notch stays at 138 dB and the 500 Hz gain moves by 0.16 dB either way. The real FGI output in phase 2 is not the held value, so the outcome depends on the rebuilt circuit.
      - medium
      - The fault is predicted on the VCVS bench before its entry is written. The entry names the item the prediction shows, or the fault is listed as a miss with that reason.
-     - The prediction in "Z-model and the FGI integrators" (Fault predictions): in the rebuilt circuit the late reading moves the notch and fails attenuation_50hz, which the VCVS biquad confirms, so the entry is to name spec:attenuation_50hz. [[fault]] ki89_phase_swapped (filter schematic and its benches).
+     - The prediction in "Z-model and the FGI integrators" (Fault predictions): in the rebuilt circuit the late reading moves the notch and fails attenuation_50hz, which the VCVS biquad confirms, so the entry names attenuation_50hz. [[fault]] ki89_phase_swapped, a patch to the filter generator, fails it on the schematic (30.9 dB at tt, with the notch at 50.506 Hz).
    * - D10
      - With the bias node at vdda, the 10/2 um tails carry 10 to 40 fA at every corner. The tone still reaches vout through C7 and C2 (-6 to -20 dB) and the ripple through junction and overlap capacitance (-40 to -50 dB), so psrr_1khz lands near 25 to 45 dB and may pass. A post script that exits voids the run, and a void run catches nothing.
      - medium
@@ -137,7 +137,7 @@ The review of the revised architecture added findings M1 to M4 and R1 to R5. M1,
 Cases from a second review
 --------------------------
 
-A second reading of the architecture found three more cases, by reading alone. The first is carried by the response bench. The clear bench and the monitor that must keep the other two are not built, and each of those is listed in signoff/pending under the key in the first column.
+A second reading of the architecture found three more cases, by reading alone. The first is carried by the response bench and the third by the clear bench. The monitor that must keep the second is not built, and that case is listed in signoff/pending under the key in the first column.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,6 @@ A second reading of the architecture found three more cases, by reading alone. T
    * - miss:review2_clr_release
      - With both rails rising in 1 us, the monitor's bias can be up after 100 us while the filter's bias takes up to 2 ms, which startup_bias still allows. For about 16 clock periods the switches run with weak OTAs and C1 and C2 collect wrong charge, which decays with the 6.4 ms pole time constant. The output must be within 20 mV two periods after clr falls, but the startup bench drives clr itself and can pass.
      - clr is held until both rails and the filter's bias are good, or for a guaranteed delay of more than 2 ms after both rails are up. startup_output is measured with the monitor driving clr.
-   * - miss:review2_clear_rows
+   * - review2_clear_rows (carried)
      - No sign-off row shows that clr clears the integrators. A clear switch across C2 wired wrongly in both schematic and layout passes LVS, the response, PSRR and supply benches run with clr low, and the startup bench starts from 0 V with C2 already empty. The clear bench has no named figure and no row.
-     - Starting from charged integrators, the clear bench prints the error of both integrator outputs from vcm two periods after clr is asserted, and the response after release. These are rows of the project's own configuration at every corner, and the bench's cost goes into the bench budget table.
+     - Starting from charged integrators, the clear bench (bench/notch_filter/clear.sp) prints both integrator outputs two periods after clr is asserted, against the cleared filter's response from rest, and the largest error after release. The rows clear_v1 and clear_vout are printed at every corner and two goals hold their worst corner to 20 mV, because an own binding row would fail on the missing layout and could not be listed. ``tests/test_clear_fault.py`` plants a clear switch across C2 wired open in a copy and sees the vout row missed (228 mV at tt).

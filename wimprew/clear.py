@@ -1,10 +1,10 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
 from . import InputError, zmodel
+from .inputs import post
 from .psrr import plan_network, read_settings
 from .response import sampled
 
@@ -50,17 +50,7 @@ def measure(folder, network):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    try:
-        if not folder:
-            raise InputError("no run folder: give one or set SIGNOFF_DIR")
-        network, _ = plan_network()
-        for name, value in measure(folder, network).items():
-            print(f"{name} = {value:.6g}")
-    except InputError as error:
-        print(f"wimprew.clear: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("wimprew.clear", argv, lambda folder: measure(folder, plan_network()[0]), digits=6)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import sys
 import tomllib
 from pathlib import Path
 
@@ -139,3 +140,23 @@ class Fields:
             if not is_number(item) or not item > above:
                 self.fail(key, f"{item!r} must be a finite number above {above:g}")
         return [float(item) for item in value]
+
+
+# POST SCRIPTS
+
+def post(name, argv, measure, judge=None, digits=9):
+    """A bench's post script: figures of the run folder (argument or SIGNOFF_DIR) printed as
+    "name = number", then judged; exit status 1 with one line on stderr on any input error."""
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise InputError("no run folder: give one or set SIGNOFF_DIR")
+        found = measure(folder)
+        for key, value in found.items():
+            print(f"{key} = {value:.{digits}g}")
+        if judge is not None:
+            judge(found)
+    except InputError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0

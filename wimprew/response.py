@@ -1,5 +1,4 @@
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy
 
 from . import InputError, capplan, charge, identify, prewarp, spice, zmodel
-from .inputs import write_json
+from .inputs import post, write_json
 from .psrr import read_settings
 
 SETTINGS = ("period_ns", "tone_hz", "amplitude_v", "periods")
@@ -236,25 +235,13 @@ def read_error(path=ERROR_CASE):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("wimprew.response: no run folder (SIGNOFF_DIR)", file=sys.stderr)
-        return 1
     if argv[:1] == ["--simulator-error"]:
         simulator_error()
         return 0
     if argv[:1] == ["--fit-study"]:
         fit_study()
         return 0
-    try:
-        found = measure(folder)
-        for name, value in found.items():
-            print(f"{name} = {value:.9g}")
-        judge(found)
-    except InputError as error:
-        print(f"wimprew.response: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post("wimprew.response", argv, measure, judge)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 |---|---|
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR and response benches are in signoff and meet psrr_1khz, notch_frequency, attenuation_50hz, passband_5hz and passband_500hz on the schematic at every corner, with the 40-sample Monte Carlo at tt. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR, response and supply benches are in signoff and meet psrr_1khz, notch_frequency, attenuation_50hz, passband_5hz, passband_500hz and supply_current on the schematic at every corner, with the 40-sample Monte Carlo at tt. The clear bench's own rows are held by goals, and the faults c1_unit_removed and ki89_phase_swapped are caught. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
@@ -44,7 +44,7 @@ To print the FGI paper's Table 1 and Table 2 beside our figures, point `PAPER` a
 
 Every command checks its input files before it computes anything. A malformed input (a missing or unknown key, an infinite or NaN number, a name given twice, a corner flagged by the corner check) stops it with a non-zero exit and one line that names the file, the table and the key or corner, and nothing is written. tests/cases/inputs holds one case of each kind.
 
-`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, and the PSRR bench's fit with a DFT of a 100-period record (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, every fitted figure of the filter with a second method (direct 50 Hz and 500 Hz tones, the operating point's current) and the PSRR bench's fit with a DFT of a 100-period record, and writes doc/crosscheck_table.rst (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
 
 `make characterise` runs the response bench with the long record (64 periods a run) at every corner and copies signoff's table of it to build/characterise, `make mc SEEDS=300` runs 300 mismatch samples at tt, and `make simulator-error` writes the simulator's own error on the response bench's stimulus to tests/cases/response, where the fit's tests read it. These run outside CI.
 
