@@ -5,7 +5,7 @@ XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells characterise mc simulator-error clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise characterise mc simulator-error clean
 
 all: size netlist benches layout signoff
 
@@ -145,6 +145,20 @@ psrr-wells:
 	cd build/well_on_vdda && for share in vddd_share vdda_share; do \
 		signoff sim signoff/notch_filter.toml psrr --corner tt --schematic --at $$share=0 > psrr_$$share.txt; \
 		cat psrr_$$share.txt; grep -q '^psrr tt' psrr_$$share.txt || exit 1; done
+
+# RIPPLE AND NOISE STUDIES, outside CI
+# ripple-rails: the 1 MHz square on one rail at a time at tt. ripple-reltol: the ripple deck at tt at
+# reltol 1e-4, 1e-5 and 1e-6 over 8 periods, fitted over its first 6 and 8. noise-trnoise: the noise model against
+# a transient noise run of the VCVS and ideal-switch biquad at tt.
+ripple-rails: netlist benches
+	signoff sim signoff/notch_filter.toml ripple --corner tt --schematic --at vddd_share=0
+	signoff sim signoff/notch_filter.toml ripple --corner tt --schematic --at vdda_share=0
+
+ripple-reltol: netlist benches
+	$(PYTHON) -m wimprew.ripple --reltol-study build/ripple_reltol
+
+noise-trnoise:
+	$(PYTHON) -m wimprew.noise --trnoise build/studies/noise
 
 clean:
 	rm -rf build netlist

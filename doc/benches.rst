@@ -569,10 +569,170 @@ bench/notch_filter/clear.sp starts with both integrators charged (the .ic state 
 
 These come from ``signoff sim signoff/notch_filter.toml clear --schematic`` on commit e970f69. The errors do not depend on the charge before clr (sf_cold gives 19.06 mV on v1 with the .ic charge at 0, 0.25 and 0.5 V), so the clear is complete, and what is left is the charge that the clear switches inject as clr falls plus the switches' offset drift on v1 (1.85 mV a period at sf_cold). The v1 row is met by only 0.9 mV at sf_cold. A clear switch across C2 wired open (tests/faults/c2_clear_open.patch, applied to a copy by ``tests/test_clear_fault.py``) leaves vout 228 mV off at tt and the row missed. A run costs 17 CPU s.
 
+Supply ripple at 1 MHz
+----------------------
+
+bench/notch_filter/ripple.sp is the bench of the stretch row psrr_1mhz_square, judged at tt only, as the row's locked corners say. Both rails carry a square of 100 mV amplitude (200 mV from trough to crest) at 1 MHz about their DC value; vin stays at vcm and the run starts from the z-model's state at rest (build/bench/state_50hz.sp with its amplitude at 0). The square's edges sit 150 ns after each clock edge and every 500 ns from there, so none falls within 90 ns of a switch edge. Since 1 MHz is exactly 120 fs, every period sees the same 240 edges at the same instants, and the ripple aliases to DC: it shows as a steady shift of v1 and vout. The deck runs twice, the second time with the square negated, and holds v1 and vout 20 ns before the end of phase 1, as the response bench does. Half the difference of the two records cancels the offset charge that the switches inject every period, which is the same in both runs (1.5 mV a period on v1).
+
+The post script (``python3 -m wimprew.ripple``) fits x[n+1] = A x[n] + c to the half difference from the second period on, with A the z-model's state matrix of v1 and vout (fitted to noise-free z-model data of the drawn plan), so c is what the ripple adds to each state every period. The steady shift is (I - A)^-1 c. psrr_1mhz_db is input-referred: 20 log10(|H(0)| x 100 mV / |shift of vout|), with H(0) = 0.9996 the z-model's gain at DC, that is the gain of a signal at the alias frequency over the gain of the ripple. The script also prints shift_uv (vout), v1_shift_uv, step_uv (c of vout) and fit_residual_uv, the rms of the steps about their mean. It exits non-zero on a missing, garbled or short record and on a residual above 3 uV, and prints the figures of a dead filter (a shift below 1e-12 V reads as 1e-12 V).
+
+The square's edges make the solver's error the largest term. Each run sets reltol in its control block, the second again after ``reset``, which returns every option to the netlist's: a first version set it only once, so its second run ran at the sign-off's 1e-4, and it read 50.72 dB at tt with 3.6 uV of residual. ``make ripple-reltol`` runs the deck at tt for 8 periods at three tolerances, each with the kit's ngspice start-up lines as the sign-off has them, and fits the first 6 and all 8 periods:
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - Periods fitted
+     - psrr_1mhz (dB)
+     - Shift of vout (uV)
+     - Shift of v1 (uV)
+     - Residual (uV)
+     - CPU s of the 8-period deck
+   * - 1e-4
+     - 6
+     - 55.13
+     - -175.0
+     - +524.7
+     - 4.84
+     - 384
+   * - 1e-4
+     - 8
+     - 55.98
+     - -158.8
+     - +541.1
+     - 4.55
+     - 384
+   * - 1e-5
+     - 6
+     - 51.39
+     - -269.3
+     - +386.4
+     - 0.51
+     - 700
+   * - 1e-5
+     - 8
+     - 52.12
+     - -247.7
+     - +408.3
+     - 1.05
+     - 700
+   * - 1e-6
+     - 6
+     - 51.41
+     - -268.9
+     - +369.7
+     - 0.24
+     - 1,294
+   * - 1e-6
+     - 8
+     - 51.43
+     - -268.3
+     - +370.4
+     - 0.21
+     - 1,294
+
+The sign-off run (``signoff sim signoff/notch_filter.toml ripple --corner tt --schematic``) reads 51.39 dB, -269.3 uV and 0.51 uV, the same as the study's first 6 periods at 1e-5. At 1e-4 the figure reads 3.7 to 4.6 dB high; at 1e-5 the 6-period figure is within 0.02 dB of 1e-6 and the 8-period one 0.7 dB high, so the record is kept at 6 periods. Without the kit's start-up lines (its HSPICE compatibility mode) the same study read 51.74 and 51.49 dB at 1e-5 and 51.35 and 51.36 dB at 1e-6, so the mode moves the figure by less than the solver's error at 1e-5. The post script's bound of 3 uV on the residual lies between the 0.1 to 1.3 uV of every run at 1e-5 (both rails and each alone, with and without the mode) and the 4.6 to 6.4 uV of the runs at 1e-4.
+
+``make ripple-rails`` puts the square on one rail at a time (the ``vdda_share`` and ``vddd_share`` parameters):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - psrr_1mhz (dB)
+     - Shift of vout (uV)
+     - Shift of v1 (uV)
+     - Residual (uV)
+     - CPU s
+   * - both rails
+     - 51.39
+     - -269.3
+     - +386.4
+     - 0.51
+     - 531
+   * - vdda only
+     - 39.15
+     - +1101.8
+     - +1941.2
+     - 0.64
+     - 522
+   * - vddd only
+     - 37.44
+     - -1341.6
+     - -1520.7
+     - 0.10
+     - 396
+
+All three are ``signoff sim`` runs at tt on the tree of the commit that brings this table, one after the other on one core, while other runs used four to six of the machine's other cores. The rails' shifts add to -240 uV against -269 uV with both rippled, so the two paths nearly add, and they have opposite signs: each alone would read 37 to 39 dB, and together they cancel to 51.4 dB. The figure therefore rests on a difference of two paths that do not track each other over process, and the other corners, which the row does not judge, may read well below it.
+
+- vddd moves the channel charge of every switch at its turn-off, because the gates of the n-channel switches swing to vddd. The level of the square at each turn-off is the same in every period, so the charge change is a constant charge a period into the summing nodes. By hand, with about 0.1 fC a switch for 100 mV (the estimate for a 1/0.5 um switch in "Wimprew architecture", Supply ripple through the switches) and four switches on the first summing node, the first integrator takes up to 0.4 fC a period; at DC it is balanced through C5 (one unit, 207 fF) by vout, which then moves by up to 1.9 mV. The run gives 1.34 mV.
+- vdda reaches the OTAs' outputs through the tails and their capacitances at each edge of the square, and the OTAs recover with their slowest closed-loop mode (887 ns at tt, "Output noise" below). The last edge before the end of phase 1 falls 350 ns before it, so part of each kick is still there when the phase ends, with the same sign in every period. We take this for the vdda path; it is not split further.
+
+The ripple run costs 531 CPU s at tt, against the 300 s of the architecture's table: both runs need reltol 1e-5, and 1e-4 reads 4 to 5 dB high.
+
+Output noise
+------------
+
+The stretch row output_noise is the rms of vout at the end of phase 1, integrated from DC to fs/2. The noise bench is a command (``python3 -m wimprew.noise``) that computes it at each corner from the z-model of the drawn plan, with that corner's A0, cin, cgd, MiM unit and temperature. Three shares add as variances:
+
+- kT/C of the switches. In each phase the network is solved as a linear RC circuit, every switch a 10 kohm resistor with its thermal noise and every OTA a single-pole transconductor of the corner's gm and A0 driving the plates on its output. The node covariance at the end of the phase (a Lyapunov equation, in which a charge held by a floating node takes no noise) is frozen into the capacitor charges and carried from period to period by the z-model's charge maps.
+- The OTA's white noise, sampled in the same way. Its density is the lowest input-referred density of the OTA's ``.noise`` above fs/2 where the open loop still has gain, and each phase's own closed-loop bandwidth folds it into DC to fs/2.
+- The OTA's flicker noise, the excess over that floor from 1 Hz to fs/2, as an error at each amplifier input in both phases, with the phase-2 value half a period late. The holding capacitors store and remove part of it, as they do the op-amp's offset.
+
+``.noise`` runs on the OTA alone with its bias cell and the OTA bench's DC servo (bench/notch_filter/noise.sp), never with switches in the circuit, because the kit's fully-on nfet_g5v0d10v5 shows negative thermal noise. A second OTA on the bias cell's other output, its output held by 1 F, gives gm. The command fails on a missing or garbled spectrum, a missing gm, or a phase that does not settle to 1/15 of a half period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output (uV rms)
+     - kT/C (uV)
+     - OTA white (uV)
+     - OTA flicker (uV)
+     - White density (nV/rtHz)
+     - gm (uS)
+   * - tt
+     - 191.7
+     - 71.8
+     - 177.4
+     - 11.4
+     - 77.4
+     - 12.33
+   * - ss_cold
+     - 154.8
+     - 58.3
+     - 143.0
+     - 10.7
+     - 75.4
+     - 9.87
+   * - ff_hot
+     - 230.3
+     - 85.9
+     - 213.3
+     - 12.1
+     - 77.6
+     - 14.80
+   * - fs_hot
+     - 190.1
+     - 72.7
+     - 175.3
+     - 11.7
+     - 85.2
+     - 11.69
+   * - sf_cold
+     - 190.3
+     - 69.1
+     - 177.0
+     - 11.1
+     - 67.6
+     - 13.37
+
+These come from ``signoff sim signoff/notch_filter.toml noise --schematic`` on the tree of the commit that brings this table (13.3 CPU s for the five corners). ``python3 -m wimprew.noise --worst FOLDERS`` prints every corner and the greatest, here ff_hot. The OTA's own white noise dominates: at 1 uA of bias its gm is only about 12 uS, so its input-referred density is about 77 nV/rtHz, and the slowest closed-loop mode (887 ns at tt) samples it over about 0.2 MHz. The kT/C share alone is 58 to 86 uV, below the 115 uV that the first estimate gave. It moves little with the switch resistance while R C stays well below the OTA's time constant (69.7 and 77.3 uV at tt with 3 and 30 kohm). The bench does not model the hold of the response bench (100 ohm and 1 nF), which filters the sampled value a little, nor a second pole of the OTA. A corner costs about 2.6 CPU s, most of it in Python and 0.4 to 0.6 s in ngspice.
+
 Faults of the filter
 --------------------
 
-Two faults are planted on the schematic by [[fault]] entries of signoff/notch_filter.toml, each a patch applied to a copy and rebuilt with ``make renew netlist benches``. Their item is the row's schematic item, because the row itself already fails on the missing layout.
+Three faults are planted on the schematic by [[fault]] entries of signoff/notch_filter.toml, each a patch applied to a copy and rebuilt with ``make renew netlist benches``. Their item is the row's schematic item, because the row itself already fails on the missing layout.
 
 .. list-table::
    :header-rows: 1
@@ -592,8 +752,15 @@ Two faults are planted on the schematic by [[fault]] entries of signoff/notch_fi
      - 50.466 Hz (+0.93 %), 31.2 dB
      - 50.506 Hz (+0.89 %), 30.9 dB
      - attenuation_50hz/schematic
+   * - ota_bias_to_vdda
+     - the OTAs' bias node tied to vdda, both tails off
+     - psrr_1khz 50 to 55 dB, by hand in the patch
+     - 46.7 dB (signal -5.4 dB, supply -52.1 dB), 43.5 dB at sf_cold
+     - none, listed as ``notch_filter:faults:ota_bias_to_vdda``
 
-The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy. Each fault run of the sign-off simulates its row alone at the five corners, one run at a time.
+The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy, and for ota_bias_to_vdda from ``signoff sim signoff/notch_filter.toml psrr --schematic`` on a copy of commit d4f413b with the patch applied. Each fault run of the sign-off simulates its row alone at the five corners, one run at a time.
+
+With both tails off the OTAs' outputs float, and the filter becomes a passive network of capacitors and switches. The tone still reaches vout through C7 and C2, about one half, as estimated. The ripple reaches it 5 to 10 dB more strongly than the estimate of the junction and overlap paths, so psrr_1khz lands at 43.5 to 49.9 dB over the corners and stays above its limit of 40 dB. The response bench on the same copy voids the run instead of failing its rows, because the dead filter leaves 461 uV of fit residual (tests/cases/response/dead_filter, ``miss:response_dead_filter``). A designer learns of a dead filter from the response rows as "not measured", which fails the sign-off but catches no fault.
 
 Bench budget
 ------------
@@ -633,5 +800,17 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 17
      - 86
      -
+   * - ripple
+     - tt
+     - 2 x 6.5
+     - 531
+     - 531
+     - 531
+   * - noise
+     - 5
+     - one .noise of the OTA
+     - 2.7
+     - 13
+     - 13
 
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s. With the supply and clear benches and the two fault runs, commit e970f69 took 1,467 s (2,834 CPU s), of which the filter's sign-off took 1,402 s (1,141 s of benches and 261 s of faults), against the 45 minutes allowed. Over the whole run the two cores were busy 1.93 of the time, so the filter's own run keeps both cores nearly full. The tests take 40 s, 26 s of them the clear fault's copy. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).

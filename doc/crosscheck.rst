@@ -48,3 +48,54 @@ The sign-off figure comes from the 12-period records of bench/notch_filter/psrr.
      - -0.144
 
 The figures come from ``make psrr-study`` on the schematic netlist of the commit that brings this note. The DFT reads the signal gain about 1 % high (1.0117 at tt against the fit's 1.0015), which we put down to the free response of the poles near 50 Hz leaking into its 1 kHz bin, while its supply gains agree with the 100-period fit within 0.5 % at every corner. Each difference in the table is the short record's own error ("Schematic-level runs of the notch filter", Record length) plus that 1 % of signal gain. The sense is fixed by the tests, which swap the signal and supply records and see the figure change sign.
+
+Output noise
+------------
+
+The noise model of ``wimprew.noise`` is set against a transient noise run of the VCVS and ideal-switch biquad (bench/studies/noise/biquad_trnoise.sp, ``make noise-trnoise``) at tt, with A0 = 306.3, the tt cin and cgd, the 206.6 fF unit and 300 K. Every switch is an ideal switch in series with a resistor and a trnoise source of 4kTR, one sample every 25 ns. The resistances are 1 Mohm, except 20 Mohm for h1i, h2i, sx1 and sx2, which see a few hundredths of a unit through the amplifiers' loop, and 100 kohm for h2h, which sees Ch2 alone. Every mode of both phases then lies between 0.12 and 1.4 us, so it settles within the 60 us phase, and the noise is white to five times beyond the fastest mode. The model is evaluated with the same resistances and ideal amplifiers.
+
+The samples of v1 (end of phase 2) and vout (end of phase 1) are strongly correlated by the poles, so a plain rms would need thousands of periods. We compare instead the variance of the one-period innovation, the residual of a least-squares fit of (v1, vout) of each period on the period before, which the model predicts exactly from its own autocovariances. 260 periods are run and the first 20 left out, which leaves 240 innovations and about 9 % standard error in variance. The check fails when either variance is off the model's by more than a factor of 1.4, which a factor of 2 cannot meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - v1 innovation (uV rms)
+     - vout innovation (uV rms)
+     - v1 variance over the model's
+     - vout variance over the model's
+     - ngspice CPU s
+   * - model
+     - 2332.4
+     - 991.3
+     -
+     -
+     -
+   * - 1
+     - 2200.6
+     - 1048.1
+     - 0.890
+     - 1.118
+     - 181
+   * - 2
+     - 2389.9
+     - 1031.1
+     - 1.050
+     - 1.082
+     - 189
+   * - 3
+     - 2297.6
+     - 1039.9
+     - 0.970
+     - 1.100
+     - 198
+   * - 4
+     - 2126.4
+     - 979.4
+     - 0.831
+     - 0.976
+     - 180
+
+The four runs are ``python3 -m wimprew.noise --trnoise`` (the command of ``make noise-trnoise``) on the tree of the commit that brings this table, each in its own folder on its own core, at the same time. trnoise ignores the seed (signoff's help says so, and ``.option seed`` did not fix it either), so every run draws new noise and the check is a random draw, not a gate: it runs outside CI. Five earlier runs of the same deck and model, whose records were not kept, gave v1 variance ratios of 1.01, 0.88, 0.80, 0.742 and 0.705, the last below the bound of 1/1.4, and vout ratios of 0.97 to 1.15. Over all nine runs v1 averages 0.875 of the model's variance, about four standard errors of the mean below 1, so the model overstates v1's direct share by about 12 % in variance (6 % in rms), while vout agrees within its scatter. A factor of 2 or a share left out would show in every run. The cause of the v1 excess is not found.
+
+With ideal amplifiers nearly all of this noise is read directly at the end of the phase, not carried by the charges. When x1 or x2 floats, the switch that joins a holding capacitor to its summing node (h1i, h2i) or the summing node to the amplifier input (sx1, sx2) sees only a few hundredths of a unit through the loop, so its kT/C is about 1 mV. The real OTA filters this with its own bandwidth, far below the switches' 1/(2 pi R C), which is why the sign-off figure uses single-pole OTAs and reads 72 uV of kT/C at tt. The check therefore covers the network model, the Lyapunov solution and the carrying of charges by the z-model on the direct share. The share carried by the charges is only about 3 % of the variance here and is not checked on its own.

@@ -64,7 +64,7 @@ Findings of the review
      - With the bias node at vdda, the 10/2 um tails carry 10 to 40 fA at every corner. The tone still reaches vout through C7 and C2 (-6 to -20 dB) and the ripple through junction and overlap capacitance (-40 to -50 dB), so psrr_1khz lands near 25 to 45 dB and may pass. A post script that exits voids the run, and a void run catches nothing.
      - medium
      - The PSRR post script prints small gains as figures and never exits on a dead filter. The fault's PSRR is estimated by hand first, and if the row still passes the fault is listed as a miss with the estimate.
-     - ``test_a_dead_filter_still_gives_figures`` and ``test_a_flat_record_prints_the_floor`` (tests/test_psrr.py): the post script prints both small gains and exits 0. [[fault]] ota_bias_to_vdda or its miss row (bias and PSRR bench).
+     - ``test_a_dead_filter_still_gives_figures`` and ``test_a_flat_record_prints_the_floor`` (tests/test_psrr.py): the post script prints both small gains and exits 0. The [[fault]] ota_bias_to_vdda runs at every corner and the row stays met at 43.5 to 49.9 dB against 50 to 55 dB estimated by hand, so the fault is listed (``notch_filter:faults:ota_bias_to_vdda``). The response bench voids the same dead filter by its fit residual (``miss:response_dead_filter``).
    * - D11
      - Every bench starts from an operating point that ngspice finds whether or not the start-up branch works. At ss_cold and 3.0 V the PMOS-diode and NMOS-diode loop needs about 2.3 V plus its resistor drop, below about 2 V clr is undefined, and the rails can rise in either order.
      - medium

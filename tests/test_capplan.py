@@ -43,7 +43,7 @@ def test_pieces_stay_drawable_over_the_sweep(tmp_path, a0_db, summing_node):
     design = design_at(tmp_path, a0_db, summing_node)
     values = prewarp.prewarped_values(design, prewarp.prewarp(design))
     plan = capplan.plan(values)
-    assert plan["capacitors"]["Ch2"]["value"] == values["C2"]
+    assert plan["capacitors"]["Ch2"]["value"] == round(values["C2"], capplan.VALUE_DIGITS)
     assert all(2.0 <= length <= 30.0 for length in pieces(plan).values())
     capplan.check(plan)
 

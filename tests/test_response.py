@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy
 import pytest
@@ -127,3 +128,15 @@ def test_levels_are_fixed_and_scale_with_the_amplitude():
     # each level switches LEVEL_DELAY after its clock edge, the last at 2.5 periods
     last = 5 * 0.5 / FS + response.LEVEL_DELAY
     assert f"{last:.9e}" in text
+
+
+# DEAD FILTER
+
+@pytest.mark.xfail(strict=True, reason="miss:response_dead_filter, the residual exit voids the run of a dead filter")
+def test_a_dead_filter_prints_failing_figures_without_a_void(capsys, monkeypatch):
+    root = Path(__file__).parents[1]
+    monkeypatch.chdir(root)
+    status = response.main([str(root / "tests" / "cases" / "response" / "dead_filter")])
+    printed = capsys.readouterr().out
+    assert "attenuation_50hz_db = " in printed
+    assert status == 0

@@ -36,6 +36,11 @@ DUMMY = "dummy"
 PLAN_KEYS = ("generated", "model", "parameters", "parameters_from", "unit", "grid_um", "threshold", "capacitors",
              "array", "map")
 CAPACITOR_KEYS = ("value", "units", "piece_um", "realised")
+# The prewarp's notch search resolves C1 and C2 to about 2e-9 of their value, so their last digits
+# follow the host's floating point (4.4e-8 units between two hosts of this machine kind). The plan
+# records every value to 1e-5 units, which leaves a rebuild on another host about one chance in 200
+# per prewarped value of landing across a rounding step. The pieces are drawn from the unrounded value.
+VALUE_DIGITS = 5
 PREWARP_KEYS = ("source", "a0", "corner", "integrators", "ota", "corner_check", "zmodel", "values", "paper")
 GENERATED = "by wimprew plan (wimprew.capplan) from the prewarped values; renew with make renew, do not edit"
 
@@ -361,7 +366,7 @@ def plan(values, kit_root=None, where="values"):
     capacitors = {}
     for name, value in with_holding(values, where).items():
         units, piece = split(f"{where}.{name}", value, parameters)
-        capacitors[name] = {"value": value, "units": units, "piece_um": piece,
+        capacitors[name] = {"value": round(value, VALUE_DIGITS), "units": units, "piece_um": piece,
                             "realised": realised(units, piece, parameters) / unit}
     rows = site_map(capacitors)
     return {

@@ -41,3 +41,12 @@ def device_model(name, device):
     if device not in entry["devices"]:
         raise InputError(f"model: {device!r} is not a device of kit {name}")
     return entry["prefix"] + device
+
+
+def spinit(name):
+    """The kit's own ngspice start-up lines (its compatibility mode), without comments."""
+    path = folder(name) / "libs.tech/ngspice/spinit"
+    if not path.is_file():
+        raise InputError(f"kit: {name} has no ngspice spinit at {path}")
+    return [line.strip() for line in path.read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("*")]

@@ -63,15 +63,15 @@ def run(deck, folder=None):
     return run_timed(deck, folder)[0]
 
 
-def run_timed(deck, folder=None):
-    """As run, and the CPU seconds of that ngspice process alone."""
+def run_timed(deck, folder=None, init=()):
+    """As run, and the CPU seconds of that ngspice process alone; init adds .spiceinit lines."""
     with tempfile.TemporaryDirectory() as scratch:
         work = Path(folder or scratch)
         work.mkdir(parents=True, exist_ok=True)
         path = work / "run.sp"
         path.write_text(deck)
         # ngspice starts a thread per core unless told otherwise.
-        (work / ".spiceinit").write_text("set num_threads=1\n")
+        (work / ".spiceinit").write_text("".join(f"{line}\n" for line in ("set num_threads=1", *init)))
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         with open(work / "run.out", "w+") as log:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=work, env=environment,
