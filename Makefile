@@ -5,7 +5,7 @@ XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise characterise mc simulator-error clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
 
 all: size netlist benches layout signoff
 
@@ -159,6 +159,14 @@ ripple-reltol: netlist benches
 
 noise-trnoise:
 	$(PYTHON) -m wimprew.noise --trnoise build/studies/noise
+
+# CROSSINGS, outside CI: the start-up bench with 10 ms ramps, each rail first, at every corner, and
+# the worst run of each figure against the specification's limits.
+STARTUP_SIM := build/signoff/notch_filter.sim.startup/spec/startup
+
+crossings: netlist benches
+	signoff sim signoff/notch_filter.toml startup --schematic --at ramp=0.01 --at vddd_first=0,1
+	$(PYTHON) -m wimprew.startup --worst $(STARTUP_SIM)/*_ramp_0.01*
 
 clean:
 	rm -rf build netlist

@@ -233,7 +233,7 @@ Cost of the simulation (design review D4)
      - 174.1
      - 14.60
 
-The probe ran alone on the machine's two cores. At 2.89 CPU s per period (reltol 1e-4, quiet) the response bench of 64 periods costs about 185 CPU s a corner on the schematic, twice the 90 s of the architecture's first estimate, and the ripple bench's 30 periods cost about 440 s. Runs that share the cores with other ngspice runs take up to 1.5 times the CPU seconds. The budgets of the benches not built yet (``unbuilt:benches`` in signoff/pending) are to be set from these figures, and the extracted netlist will cost more.
+The probe ran alone on the machine's two cores. At 2.89 CPU s per period (reltol 1e-4, quiet) the response bench of 64 periods costs about 185 CPU s a corner on the schematic, twice the 90 s of the architecture's first estimate, and the ripple bench's 30 periods cost about 440 s. Runs that share the cores with other ngspice runs take up to 1.5 times the CPU seconds. The budgets of the benches built later were set from these figures, and the extracted netlist will cost more.
 
 The square ripple has edges every 500 ns, and each one forces the solver onto small steps. A quiet run needs its rails as plain sources: a pulse source of zero height still places breakpoints on its edges, which made a quiet period cost 4.1 s instead of 1.5 s in a first probe at reltol 1e-3 with the first switch sizes.
 
@@ -272,7 +272,7 @@ The charge benches keep their tighter tolerances (reltol 1e-5, abstol 1e-12, vnt
 Start-up (design review D11)
 ----------------------------
 
-The bias starts alone at every corner with both ramps (above). A start of the whole filter from 0 V (uic) with vdda ramped in 1 us and then vddd does not complete. Once vddd ramps, ngspice advances in steps of about 0.5 ns at roughly 0.1 CPU s each, and 2.8 us were simulated in 300 CPU s, while a normal period costs about 2 CPU s. Before vddd is up the switches are off and the OTA input node x1 follows vdda to about 3.2 V through the input pair's gate capacitance. Bounding clk and clr by vddd and adding 1e12 ohm shunts did not change the step size. The whole-filter start-up is listed in signoff/pending as ``miss:filter_startup``, and the startup bench, not built yet, must find a way through it.
+The bias starts alone at every corner with both ramps (above). A start of the whole filter from 0 V (uic) with vdda ramped in 1 us and then vddd does not complete. Once vddd ramps, ngspice advances in steps of about 0.5 ns at roughly 0.1 CPU s each, and 2.8 us were simulated in 300 CPU s, while a normal period costs about 2 CPU s. Before vddd is up the switches are off and the OTA input node x1 follows vdda to about 3.2 V through the input pair's gate capacitance. Bounding clk and clr by vddd and adding 1e12 ohm shunts did not change the step size. That start was listed as ``miss:filter_startup`` until the startup bench found a way through it (Start-up from 0 V, below).
 
 Supply rejection at 1 kHz
 -------------------------
@@ -569,6 +569,71 @@ bench/notch_filter/clear.sp starts with both integrators charged (the .ic state 
 
 These come from ``signoff sim signoff/notch_filter.toml clear --schematic`` on commit e970f69. The errors do not depend on the charge before clr (sf_cold gives 19.06 mV on v1 with the .ic charge at 0, 0.25 and 0.5 V), so the clear is complete, and what is left is the charge that the clear switches inject as clr falls plus the switches' offset drift on v1 (1.85 mV a period at sf_cold). The v1 row is met by only 0.9 mV at sf_cold. A clear switch across C2 wired open (tests/faults/c2_clear_open.patch, applied to a copy by ``tests/test_clear_fault.py``) leaves vout 228 mV off at tt and the row missed. A run costs 17 CPU s.
 
+Start-up from 0 V
+-----------------
+
+bench/notch_filter/startup.sp is the bench of the rows startup_bias and startup_output. The transient starts with every node at 0 V (uic) and ramps one rail after the other, each in ``ramp`` (1 us by default), vdda first or, with ``vddd_first = 1``, vddd first; the second rail starts as the first is up. Nothing is added to the filter. The bench drives it as a chip would:
+
+- vcm is a controlled source that follows vdda and gives 1.2 V once vdda is up, as a reference on the analog rail does; vin sits at vcm.
+- The clock stays low until vddd is up and starts at the first whole period after it, so its edges fall on whole periods.
+- clr follows vddd while held, and falls a quarter period after a rising clock edge, at least 2 ms after both rails are up.
+
+No row reads the deck's own measures (qdda, vout_judged, vcm_judged), which signoff prints as well. The deck writes the last instant and the count of steps of the start, the charge drawn from vdda over the clock period that ends 2 ms after both rails are up, and vout - vcm at the end of phase 1 two periods after clr falls, and then runs the operating point with the rails and clr at their DC values, after the start so that it cannot seed it. The post script (``python3 -m wimprew.startup``) prints bias_ratio, the start's mean vdda current over the operating point's, and vout_error_mv, the magnitude of vout - vcm. vdda feeds only the bias cell and the two OTAs, whose tails mirror it, so its current is the bias current at the filter's pins, which a layout's extracted netlist keeps. The output's settled value is vcm: with vin at vcm, the cleared filter's response from rest is zero, as in the clear bench.
+
+The solver runs at reltol 1e-3 and abstol 1e-10 with steps of at most 1.2 us, and stops after a fixed count of steps (12,000 plus 3.5 a microsecond of ramp, 1.6 to 2.6 times the most a healthy run takes). A stall therefore leaves a record cut short, and the post script refuses it; a stall is never a pass.
+
+The rows startup_bias and startup_output judge the deck's own case, 1 us ramps with vdda first. The project's own rows startup_bias_slow and startup_output_slow (``at = {ramp = 1e-3}``) and startup_bias_vddd_first and startup_output_vddd_first (vddd first, 1 us and 1 ms) hold the other three cases to the same limits, so ``signoff run`` judges all four at every corner, 20 runs that the bias and output rows share. ``make crossings`` runs the 10 ms ramps with each rail first at every corner outside CI, and ``python3 -m wimprew.startup --worst`` prints the worst run of each figure against the specification's limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bias_ratio, 1 us and 1 ms, both orders
+     - vout_error_mv, 1 us and 1 ms, both orders
+     - bias_ratio, 10 ms
+     - vout_error_mv, 10 ms
+     - CPU s of a 10 ms run
+   * - tt
+     - 1.00000 to 1.00000
+     - 2.29 to 2.32
+     - 1.00000 to 1.00001
+     - 2.28 to 2.29
+     - 37 to 67
+   * - ss_cold
+     - 0.99999 to 1.00000
+     - 1.60 to 1.60
+     - 1.00000 to 1.00001
+     - 1.60 to 1.60
+     - 43 to 72
+   * - ff_hot
+     - 1.00000 to 1.00000
+     - 2.26 to 2.36
+     - 1.00000 to 1.00000
+     - 2.25 to 2.34
+     - 41 to 74
+   * - fs_hot
+     - 1.00000 to 1.00000
+     - 2.06 to 2.15
+     - 1.00000 to 1.00000
+     - 2.06 to 2.12
+     - 41 to 71
+   * - sf_cold
+     - 0.99996 to 0.99999
+     - 3.41 to 3.43
+     - 0.99999 to 1.00000
+     - 3.42 to 3.43
+     - 33 to 67
+
+The 1 us and 1 ms columns come from ``signoff sim signoff/notch_filter.toml startup --schematic`` on the tree of the commit that brings this table, 335 CPU s for the 20 runs on two cores, 16.8 s a run (12 to 26 s each when the deck runs in ngspice alone). The 10 ms columns come from ``make crossings`` on the same tree (527 CPU s for the ten runs on six cores), and the CPU s of a 10 ms run from the deck run by ngspice alone, four runs at a time. Every run starts, and the bias is within 4e-5 of its operating point 2 ms after the rails are up. The start's vdda current at tt, 8.3035 uA, is the supply bench's 8.304 uA on vdda, a separate run with the clock running from the operating point. vout sits 1.6 to 3.4 mV from vcm two periods after clr falls, which we take for the charge that the clear switches inject as clr falls, as in the clear bench.
+
+The arrangement was found on ngspice runs of the same deck outside the sign-off, at all five corners with 1 us, 1 ms and 10 ms ramps in both orders:
+
+- With vcm following the higher rail and the clock held until vddd is up, all 30 cases started, but ff_hot with vddd first and 10 ms ramps cost 172 CPU s, against 33 to 74 s for the other 10 ms runs.
+- With vcm following vdda and the clock held, all 30 started, the costliest 10 ms run took 74 CPU s and ff_hot with vddd first 41 s. The bench keeps this arrangement (``vcm_higher = 0``; 1 selects the other).
+- In the first study ("Wimprew architecture", Start-up in ngspice) vcm also followed vdda, and ff_hot and fs_hot with vddd first and 10 ms ramps stalled. What differs here is the clock held until vddd is up, with its edges on whole periods, and clr following vddd. The same deck with the clock running from the start (``clock_start = 0``, an ideal source at full swing while vddd ramps) finished ff_hot with vddd first and 10 ms ramps in 145 CPU s and 40,752 steps, while fs_hot had reached only 6.0 ms after 30,000 steps and 392 CPU s, the crawl of the first study. With the clock held both finish in 41 CPU s. These probe runs were made by ngspice alone on the deck with the parameters changed, and are not repeated by a make target.
+
+The bench sees a dead bias. With the bias cell's start-up kick removed (tests/faults/bias_startup_removed.patch, the [[fault]] bias_startup_removed), the loop stays in its zero-current state at ss_cold and sf_cold (a ratio within 2e-5 of zero), starts half way at tt (0.52) and is started by leakage at ff_hot and fs_hot (1.000), so startup_bias fails. The output row does not see it: with vin at vcm and both OTAs off, vout stays 2.0 mV from vcm at ss_cold and sf_cold, inside the 20 mV. The output row shows that the cleared filter leaves vcm cleanly, not that it runs. The bias row carries that; the response bench voids a dead filter's run rather than failing its rows (``miss:response_dead_filter``).
+
 Supply ripple at 1 MHz
 ----------------------
 
@@ -800,6 +865,12 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 17
      - 86
      -
+   * - startup
+     - 5, 4 cases each
+     - 1 x 2 to 4.4 ms
+     - 67
+     - 335
+     - 176
    * - ripple
      - tt
      - 2 x 6.5

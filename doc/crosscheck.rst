@@ -99,3 +99,8 @@ The samples of v1 (end of phase 2) and vout (end of phase 1) are strongly correl
 The four runs are ``python3 -m wimprew.noise --trnoise`` (the command of ``make noise-trnoise``) on the tree of the commit that brings this table, each in its own folder on its own core, at the same time. trnoise ignores the seed (signoff's help says so, and ``.option seed`` did not fix it either), so every run draws new noise and the check is a random draw, not a gate: it runs outside CI. Five earlier runs of the same deck and model, whose records were not kept, gave v1 variance ratios of 1.01, 0.88, 0.80, 0.742 and 0.705, the last below the bound of 1/1.4, and vout ratios of 0.97 to 1.15. Over all nine runs v1 averages 0.875 of the model's variance, about four standard errors of the mean below 1, so the model overstates v1's direct share by about 12 % in variance (6 % in rms), while vout agrees within its scatter. A factor of 2 or a share left out would show in every run. The cause of the v1 excess is not found.
 
 With ideal amplifiers nearly all of this noise is read directly at the end of the phase, not carried by the charges. When x1 or x2 floats, the switch that joins a holding capacitor to its summing node (h1i, h2i) or the summing node to the amplifier input (sx1, sx2) sees only a few hundredths of a unit through the loop, so its kT/C is about 1 mV. The real OTA filters this with its own bandwidth, far below the switches' 1/(2 pi R C), which is why the sign-off figure uses single-pole OTAs and reads 72 uV of kT/C at tt. The check therefore covers the network model, the Lyapunov solution and the carrying of charges by the z-model on the direct share. The share carried by the charges is only about 3 % of the variance here and is not checked on its own.
+
+Start-up
+--------
+
+The startup bench's bias_ratio divides the mean vdda current over the clock period that ends 2 ms after both rails are up by the operating point's vdda current with clr held. At tt the start reads 8.3035 uA over 8.3035 uA (``signoff sim signoff/notch_filter.toml startup --schematic`` on the tree of the commit that brings this note), and the supply bench, a separate run from the operating point with the clock running, reads 8.304 uA on vdda ("Schematic-level runs of the notch filter", Supply current). A ratio of 0.5 or 2, or a current taken from the wrong rail (vddd carries 0.31 uA), would show. The fault bias_startup_removed moves the ratio to 0.52 at tt and within 2e-5 of zero at ss_cold and sf_cold ("Schematic-level runs of the notch filter", Start-up from 0 V), so the figure follows the bias and not a fixed value.

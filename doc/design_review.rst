@@ -69,7 +69,7 @@ Findings of the review
      - Every bench starts from an operating point that ngspice finds whether or not the start-up branch works. At ss_cold and 3.0 V the PMOS-diode and NMOS-diode loop needs about 2.3 V plus its resistor drop, below about 2 V clr is undefined, and the rails can rise in either order.
      - medium
      - A startup bench from 0 V (uic) with 1 us and 10 ms ramps and each rail first in turn, at every corner. Derived binding rows for the bias current at 2 ms (within 10 %) and the output two periods after clr falls (within 20 mV). The monitor asserts clr while its own bias is missing.
-     - The bias starts from 0 V at every corner with both ramps (``make blocks``, "Schematic-level runs of the notch filter", Bias and clock generator). The whole filter's start from 0 V stalls in ngspice and is listed as ``miss:filter_startup``. The startup bench with startup_bias and startup_output, not built (``unbuilt:benches``). clr during power-up on the trip bench (brown-out monitor).
+     - The bias starts from 0 V at every corner with both ramps (``make blocks``, "Schematic-level runs of the notch filter", Bias and clock generator). The startup bench (bench/notch_filter/startup.sp) with startup_bias and startup_output and the project's rows for the other ramps and orders, met at every corner with 1 us and 1 ms ramps in both rail orders, and the 10 ms ramps in ``make crossings`` ("Schematic-level runs of the notch filter", Start-up from 0 V). The [[fault]] bias_startup_removed, with the bias cell's start-up kick removed, fails startup_bias. clr during power-up on the trip bench (brown-out monitor), not built (``unbuilt:brownout``).
    * - D12
      - A typical A0 of 46 dB with a floor of 42 dB moves the notch by 0.557 x (1/126 - 1/200) = 0.163 %, over the 0.15 % line. A plain 5T probe gave 44.3 dB at tt and 41.2 dB at ff_hot, already 0.147 % from that one corner.
      - medium
@@ -79,14 +79,14 @@ Findings of the review
      - The architecture's text put the poles at 50.5 Hz and the gain above the notch at 1.019, where the rebuilt z-model gives 50.000 Hz, Q = 1.000 and -0.044 dB at 500 Hz. The supply figure was described as the mean of the two rails' currents. A 100 mV ripple on vddd moves each switch's charge by about 0.1 fC, about -46 dB input-referred for one summing-node switch and -34 dB for four in phase, which would fail psrr_1khz.
      - low
      - The text is corrected, and the supply figure is the sum of the mean vdda and vddd currents. The ripple risk stays open, so the PSRR bench runs at schematic level before any layout.
-     - ``test_ideal_values_give_the_notch_at_50_hz`` holds the rebuilt z-model to these figures. The PSRR bench at every corner, on the schematic before any layout: with vddd alone rippled at tt the row still passes, although the switches' charge is the leading path ("Schematic-level runs of the notch filter", Supply rejection at 1 kHz). The supply bench, not built (``unbuilt:benches``).
+     - ``test_ideal_values_give_the_notch_at_50_hz`` holds the rebuilt z-model to these figures. The PSRR bench at every corner, on the schematic before any layout: with vddd alone rippled at tt the row still passes, although the switches' charge is the leading path ("Schematic-level runs of the notch filter", Supply rejection at 1 kHz). The supply bench's supply_current row at every corner ("Schematic-level runs of the notch filter", Supply current).
 
 The review also found these sound, so they need no entry: leakage of an off switch at 85 C (about 145 fA, 42 uV on Ch1 over a phase), input-pair headroom at ss_cold, settling (tau 3.4 us), capacitor mismatch (0.100 % of the notch at 3 sigma), kT/C noise (about 115 uV rms), supply current (about 30 uA) and area (46,000 to 61,000 um\ :sup:`2`).
 
 Findings of the revised architecture's review
 ---------------------------------------------
 
-The review of the revised architecture added findings M1 to M4 and R1 to R5. M1, M2, M4, R1, R2, R4 and R5 are carried. M3 and R3 belong to the startup bench, which is not built (``unbuilt:benches``), and get their rows here with it.
+The review of the revised architecture added findings M1 to M4 and R1 to R5, and all of them are carried.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,11 @@ The review of the revised architecture added findings M1 to M4 and R1 to R5. M1,
      - medium
      - Trapezoidal integration with Sparse 1.3 at reltol 1e-4 for every transistor-level study, set once in the model header, as the sign-off already sets it.
      - ``make solver`` ("Schematic-level runs of the notch filter", Solver settings), which holds vout within the study's limit over 12 periods with both settings and gives the seconds per period.
+   * - M3
+     - From 0 V the whole filter's run takes steps of about 0.5 ns once vddd ramps (2.8 us in 300 CPU s). The stall is in Newton iterations while vddd is low and vcm and vin sit at a fixed 1.2 V, and a clr edge 0.08 ps from a clk edge stopped three of four runs.
+     - medium
+     - The bench drives the filter as a chip would: vcm and vin follow vdda, the clock stays low until vddd is up and starts on a whole period, clr follows vddd while held and falls a quarter period from any clock edge, and the start runs at reltol 1e-3. Nothing is added to the filter.
+     - The startup bench (bench/notch_filter/startup.sp) in the filter's sign-off: the rows startup_bias and startup_output and the project's rows for the other ramps and orders, met at every corner with 1 us and 1 ms ramps in both rail orders on the schematic ("Schematic-level runs of the notch filter", Start-up from 0 V). The post script refuses a run cut short by the deck's count of steps, with a test.
    * - M4
      - On the schematic netlist, a 100 mV, 1 kHz sine on both rails gives psrr_1khz of 29.5 to 32.8 dB over the corners, against the specification's 40 dB. The path is the second OTA's input pair, whose n-well sits on vdda.
      - high
@@ -122,6 +127,11 @@ The review of the revised architecture added findings M1 to M4 and R1 to R5. M1,
      - high
      - The short record of two runs, each a few periods long, about 50 CPU s for the deck. The Monte Carlo count and the binding rows stay.
      - The bench budget table ("Schematic-level runs of the notch filter", Bench budget): 41.4 CPU s a deck at 16 periods, and the step times of ``.ci/run`` under ``taskset -c 0,1``, 20 minutes in all with the 40 samples.
+   * - R3
+     - 1 us ramps cost about 10 CPU s and 10 ms ramps 27 to 58 CPU s, so the 20 runs needed about 1,200 CPU s against 600. ff_hot and fs_hot with vddd first still stalled with vcm following vdda, and the arrangements that carried them cost 166 to 235 CPU s each.
+     - high
+     - One arrangement for every case. The sign-off uses 1 us and 1 ms ramps, with a target of 20 CPU s a run and 400 in all, and ``make crossings`` adds the 10 ms ramps.
+     - The 20 sign-off runs cost 335 CPU s, 16.8 s a run, and ``make crossings`` starts all ten 10 ms runs with the same arrangement, the costliest in 74 CPU s ("Schematic-level runs of the notch filter", Start-up from 0 V, and Bench budget).
    * - R4
      - 900 plus 5,000 CPU s take 49 minutes on two fully busy cores, and the notch budget's lines added up to 0.38 % while its text claimed 0.35 %.
      - medium

@@ -144,6 +144,31 @@ class Fields:
 
 # POST SCRIPTS
 
+def read_pairs(path, names, positive=False, what="file"):
+    """A deck's 'name value' pairs; every name in names must be there and finite, and above 0 where
+    positive is set."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: missing, the deck wrote no {what}")
+    words = path.read_text().split()
+    if len(words) % 2:
+        raise InputError(f"{path}: {len(words)} words, expected name and value pairs")
+    found = {}
+    for name, raw in zip(words[::2], words[1::2]):
+        try:
+            found[name] = float(raw)
+        except ValueError:
+            raise InputError(f"{path}: {name} is {raw!r}, not a number") from None
+    for name in names:
+        if name not in found:
+            raise InputError(f"{path}: {name} is missing")
+        if not math.isfinite(found[name]):
+            raise InputError(f"{path}: {name} is {found[name]:g}")
+        if positive and not found[name] > 0:
+            raise InputError(f"{path}: {name} must be above 0, not {found[name]:g}")
+    return found
+
+
 def post(name, argv, measure, judge=None, digits=9):
     """A bench's post script: figures of the run folder (argument or SIGNOFF_DIR) printed as
     "name = number", then judged; exit status 1 with one line on stderr on any input error."""

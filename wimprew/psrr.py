@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from . import InputError, capplan, prewarp, vcvs, zmodel
+from .inputs import read_pairs
 
 SETTINGS = ("period_ns", "tone_hz", "amplitude_v", "ripple_v", "periods")
 RECORDS = ("plus.txt", "minus.txt")
@@ -23,23 +24,7 @@ SIGNOFF_PERIODS = 12        # the psrr deck's periods, which the sign-off runs
 
 def read_settings(path, names=SETTINGS):
     """The deck's 'name value' pairs; every name in names must be there, and positive."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: missing, the deck wrote no settings")
-    words = path.read_text().split()
-    if len(words) % 2:
-        raise InputError(f"{path}: {len(words)} words, expected name and value pairs")
-    found = {}
-    for name, raw in zip(words[::2], words[1::2]):
-        try:
-            found[name] = float(raw)
-        except ValueError:
-            raise InputError(f"{path}: {name} is {raw!r}, not a number") from None
-    for name in names:
-        if name not in found:
-            raise InputError(f"{path}: {name} is missing")
-        if not found[name] > 0 or not math.isfinite(found[name]):
-            raise InputError(f"{path}: {name} must be above 0, not {found[name]:g}")
+    found = read_pairs(path, names, positive=True, what="settings")
     if found["periods"] != int(found["periods"]):
         raise InputError(f"{path}: periods must be whole, not {found['periods']:g}")
     return found

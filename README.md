@@ -48,7 +48,7 @@ Every command checks its input files before it computes anything. A malformed in
 
 `make characterise` runs the response bench with the long record (64 periods a run) at every corner and copies signoff's table of it to build/characterise, `make mc SEEDS=300` runs 300 mismatch samples at tt, and `make simulator-error` writes the simulator's own error on the response bench's stimulus to tests/cases/response, where the fit's tests read it. These run outside CI.
 
-The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. Their figures are in Schematic-level runs of the notch filter.
+The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. `make ripple-rails` runs the 1 MHz ripple bench with one rail rippled at a time and `make ripple-reltol` runs its deck at three solver tolerances. `make crossings` runs the start-up bench with 10 ms ramps, each rail first, at every corner, and prints the worst run against the specification's limits. `make noise-trnoise` sets the output-noise model against one transient noise run, a random draw, since trnoise takes no seed. Their figures are in Schematic-level runs of the notch filter and Cross-checks.
 
 ## Layout of the repository
 
