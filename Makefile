@@ -3,20 +3,20 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
-CONFIGS := signoff/ota.toml signoff/notch_filter.toml signoff/brownout.toml
+CONFIGS := signoff/ota.toml signoff/cells.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
+.PHONY: all size renew gain prewarp vcvs netlist benches layout ringcheck picture signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
 
-all: size netlist benches layout signoff
+all: size netlist benches layout ringcheck signoff
 
 # SIZING
 # The committed views are rebuilt under build/ and compared by signoff's rebuilt check.
 size:
-	$(PYTHON) -m wimprew.cli size --view build/design/ota.json --plan build/design/plan.json --schematic build/xschem
+	$(PYTHON) -m wimprew.cli size --view build/design/ota.json --plan build/design/plan.json --schematic build/xschem --cells build/design/cells.json
 	$(PYTHON) -m wimprew.cli prewarp
 
 renew:
-	$(PYTHON) -m wimprew.cli size --view design/ota.json --plan design/plan.json --schematic xschem
+	$(PYTHON) -m wimprew.cli size --view design/ota.json --plan design/plan.json --schematic xschem --cells design/cells.json
 
 # A0 per corner from the extracted ota bench, read by the prewarp
 gain:
@@ -57,12 +57,48 @@ build/bench/levels.sp: design/filter.toml
 	$(PYTHON) -m wimprew.cli levels --out $@
 
 # LAYOUT
-layout: build/layout/ota.gds
+SWITCH_CELLS := nsw nsum tg bias
+CELL_GDS := $(SWITCH_CELLS:%=build/layout/%.gds) build/layout/clockgen.gds
+DEVICES := build/layout/devices/cells.done
 
-build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/ota.py
+layout: build/layout/ota.gds $(CELL_GDS) build/layout/cap_array.gds build/layout/cap_array.spice
+
+build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/ota.py layout/draw.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_devices.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/ota.py design/ota.json build/layout/devices build/layout/ota.gds
+
+$(DEVICES): design/cells.json layout/cell_devices.tcl
+	mkdir -p build/layout/devices
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_devices.tcl < /dev/null
+	touch $@
+
+$(SWITCH_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(DEVICES) layout/cells.py layout/draw.py
+	$(KLAYOUT_PYTHON) layout/cells.py design/cells.json build/layout/devices build/layout $*
+
+build/layout/clockgen.gds: $(DEVICES) layout/clockgen.py layout/cells.py layout/draw.py
+	$(KLAYOUT_PYTHON) layout/clockgen.py design/cells.json build/layout/devices $@
+
+build/layout/devices/mim.done: design/plan.json layout/mim_devices.tcl
+	mkdir -p build/layout/devices
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_devices.tcl < /dev/null
+	touch $@
+
+build/layout/cap_array.gds: build/layout/devices/mim.done design/plan.json layout/cap_array.py layout/draw.py
+	$(KLAYOUT_PYTHON) layout/cap_array.py design/plan.json build/layout/devices $@
+
+# The array's LVS schematic is every MiM line of the filter's netlist.
+build/layout/cap_array.spice: netlist/notch_filter.spice wimprew/caparray.py
+	mkdir -p build/layout
+	$(PYTHON) -m wimprew.caparray $< $@
+
+# Every guard ring of every cell; the capacitor array has none, its dummy units shield it.
+ringcheck: build/layout/ota.gds $(CELL_GDS)
+	$(PYTHON) -m wimprew.ringcheck $^
+
+# the array's placement for doc/layout.rst
+picture: build/layout/cap_array.gds
+	$(KLAYOUT_PYTHON) layout/picture.py $< doc/cap_array.png
 
 # SIGN-OFF
 # Each run's output is kept in build/signoff_<name>.txt, and its last line is repeated at the end.

@@ -830,7 +830,7 @@ With both tails off the OTAs' outputs float, and the filter becomes a passive ne
 Bench budget
 ------------
 
-CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``time`` on ``signoff sim signoff/notch_filter.toml BENCH --schematic`` alone on the two cores.
+CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``time`` on ``signoff sim signoff/notch_filter.toml BENCH --schematic`` alone on the two cores. The clock generator's bench is timed on its extracted cell with ``signoff sim signoff/cells.toml clockgen``.
 
 .. list-table::
    :header-rows: 1
@@ -883,5 +883,11 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 2.7
      - 13
      - 13
+   * - clockgen (signoff/cells.toml)
+     - 5
+     - 1 x 2, extracted clock generator alone
+     - 5.2
+     - 26
+     - 15
 
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s. With the supply and clear benches and the two fault runs, commit e970f69 took 1,467 s (2,834 CPU s), of which the filter's sign-off took 1,402 s (1,141 s of benches and 261 s of faults), against the 45 minutes allowed. Over the whole run the two cores were busy 1.93 of the time, so the filter's own run keeps both cores nearly full. The tests take 40 s, 26 s of them the clear fault's copy. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).

@@ -76,3 +76,54 @@ def test_every_generated_file_is_compared_with_its_committed_copy():
     generated = {f"{name}.{ext}" for name in [*cells.CELLS, "notch_filter"] for ext in ("sch", "sym")}
     generated.add("notch_filter_tb.sch")
     assert generated == rebuilt
+
+
+# LAYOUT VIEW AGAINST THE NETLIST
+
+def expand(netlist, name, nets):
+    """Every kit device under a subcircuit, as (model, w, l, terminals) on the top cell's nets."""
+    ports, body = subckt(netlist, name)
+    local = dict(zip(ports, nets))
+    rename = lambda net: local.get(net, f"{'/'.join(nets)}:{net}")
+    found = []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        sizes = {key.lower(): value for key, _, value in (word.partition("=") for word in words if "=" in word)}
+        nodes = [word for word in words[1:] if "=" not in word]
+        if nodes[-1].startswith("sky130_fd_pr__"):
+            model = nodes[-1].removeprefix("sky130_fd_pr__")
+            found.append((model, float(sizes.get("w", 0.69)), float(sizes["l"]),
+                          tuple(rename(net) for net in nodes[:-1])))
+        else:
+            found += expand(netlist, nodes[-1], [rename(net) for net in nodes[:-1]])
+    return found
+
+
+@pytest.mark.parametrize("name", ["nsw", "nsum", "tg", "bias", "clockgen"])
+def test_layout_view_matches_the_netlist(name):
+    netlist = (ROOT / "netlist" / "notch_filter.spice").read_text()
+    entry = cells.view()["cells"][name]
+    ports, _ = subckt(netlist, name)
+    outer = lambda net: net if net in ports else "inner"
+    heads = lambda model, terminals: tuple(sorted(terminals[:2])) + terminals[2:] if model.startswith("res_") \
+        else terminals
+    from_netlist = sorted((model, w, l, heads(model, tuple(outer(net) for net in terminals)))
+                          for model, w, l, terminals in expand(netlist, name, ports))
+    from_view = sorted(
+        [(device["model"], device["w"], device["l"],
+          tuple(outer(device[t]) for t in "dgsb")) for device in entry["devices"]]
+        + [(resistor["model"], resistor["w"], resistor["l"],
+            tuple(sorted(outer(resistor[t]) for t in "pm")) + (outer(resistor["b"]),))
+           for resistor in entry["resistors"]])
+    assert len(from_view) == len(from_netlist) and from_view == from_netlist
+
+
+def test_flattened_clock_generator_keeps_inner_nets_apart():
+    devices = cells.flattened("clockgen")
+    assert len(devices) == 64
+    lead = [device for device in devices if device["name"].startswith("xlead1a/")]
+    assert {device["name"] for device in lead} == {"xlead1a/MN", "xlead1a/MP", "xlead1a/MC"}
+    assert {device["d"] for device in lead if device["name"] != "xlead1a/MC"} == {"lead1a"}
+    assert next(device for device in devices if device["name"] == "xcore1/MNA")["g"] == "clkb"

@@ -173,3 +173,31 @@ def files(kit_symbols):
         result[f"{name}.sch"] = cell_schematic(name, kit_symbols, symbol_texts)
         result[f"{name}.sym"] = symbol_texts[name]
     return result
+
+
+# LAYOUT VIEW
+
+def flattened(name, prefix="", nets=None):
+    """Every transistor of a cell with hierarchical names and the cell's own nets."""
+    cell = CELLS[name]
+    rename = (lambda net: net) if nets is None else (lambda net: nets.get(net, f"{prefix}{net}"))
+    devices = [{"name": prefix + device, "model": model, "w": w, "l": l,
+                "d": rename(d), "g": rename(g), "s": rename(s), "b": rename(b)}
+               for device, model, w, l, d, g, s, b in cell.get("devices", [])]
+    for instance, sub, connections in cell.get("instances", []):
+        inner = {port: connections[port] if nets is None else rename(connections[port]) for port in CELLS[sub]["ports"]}
+        devices += flattened(sub, f"{prefix}{instance}/", inner)
+    return devices
+
+
+def view():
+    """Sizes and nets of every cell the layout draws, written beside the schematics."""
+    cells = {}
+    for name, cell in CELLS.items():
+        cells[name] = {
+            "ports": cell["ports"],
+            "devices": flattened(name),
+            "resistors": [{"name": resistor, "model": RESISTOR, "w": 0.69, "l": length, "p": p, "m": m, "b": b}
+                          for resistor, length, p, m, b in cell.get("resistors", [])],
+        }
+    return {"generated": "written by wimprew size (wimprew.cells); do not edit", "cells": cells}

@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import InputError, blocks, capplan, charge, gain, notch, ota, prewarp, response, schematic, transient, vcvs, zmodel
+from . import InputError, blocks, capplan, cells, charge, gain, notch, ota, prewarp, response, schematic, transient, vcvs, zmodel
 from .inputs import write_json
 from .spice import SimulationError
 
@@ -28,6 +28,7 @@ def command_size(arguments):
     prewarp.write(result, arguments.prewarp)
     capplan.write(plan, arguments.plan)
     schematic.write_files(files, arguments.schematic)
+    write_json(cells.view(), arguments.cells)
     print(f"{arguments.view}: " + ", ".join(
         f"{name} {group['units']} x {group['w']:g}/{group['l']:g}" for name, group in view["groups"].items()))
     print("estimates: " + ", ".join(f"{key} {value:g}" for key, value in view["estimates"].items()))
@@ -38,6 +39,7 @@ def command_size(arguments):
         f"{name} {entry['units']}" + (f" + {entry['piece_um']:g} um" if entry["piece_um"] is not None else "")
         for name, entry in plan["capacitors"].items()))
     print(f"{arguments.schematic}: " + " ".join(sorted(files)))
+    print(f"{arguments.cells}: " + " ".join(sorted(cells.CELLS)))
 
 
 def command_plan(arguments):
@@ -229,6 +231,8 @@ def main(argv=None):
                         help="output; design/plan.json renews the committed plan")
     sizing.add_argument("--schematic", default="build/xschem",
                         help="output folder; xschem renews the committed schematics")
+    sizing.add_argument("--cells", default="build/design/cells.json",
+                        help="output; design/cells.json renews the committed device list of the layout")
     sizing.add_argument("--cache", default="build/gmid")
     sizing.set_defaults(run=command_size)
 
