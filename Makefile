@@ -63,12 +63,12 @@ DEVICES := build/layout/devices/cells.done
 
 layout: build/layout/ota.gds $(CELL_GDS) build/layout/cap_array.gds build/layout/cap_array.spice
 
-build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/ota.py layout/draw.py
+build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/devices.tcl layout/ota.py layout/draw.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_devices.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/ota.py design/ota.json build/layout/devices build/layout/ota.gds
 
-$(DEVICES): design/cells.json layout/cell_devices.tcl
+$(DEVICES): design/cells.json layout/cell_devices.tcl layout/devices.tcl
 	mkdir -p build/layout/devices
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cell_devices.tcl < /dev/null
 	touch $@

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from draw import snap
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wimprew import InputError                          # noqa: E402
 from wimprew.capplan import read_plan                   # noqa: E402
@@ -33,11 +35,6 @@ STUB_OFFSET = 1000          # stubs from the two sides of a lane sit above and b
 JUMPER = 2000               # met4 between neighbouring dummies
 TRACK_CLEAR = 400
 SUMMING = ("C1", "C2")      # their top plates are the integrators' summing nodes
-GRID = 10
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
 
 
 def device_name(model, w, l):

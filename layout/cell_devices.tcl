@@ -7,26 +7,7 @@ set channel [open design/cells.json]
 set view [json::json2dict [read $channel]]
 close $channel
 
-# The layout script finds each file by this name, so both must agree.
-proc device_name {model w l} {
-    return [string map {. p} [format "%s_w%.2f_l%.2f" $model $w $l]]
-}
-
-# Same generator settings as the OTA's devices: one finger, no guard ring,
-# gate contact on top, met1 over every contact.
-proc write_device {folder name model w l} {
-    set generator sky130::sky130_fd_pr__${model}
-    set parameters [dict merge [${generator}_defaults] \
-        [dict create w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 \
-             full_metal 1 viasrc 100 viadrn 100 viagate 100]]
-    set parameters [${generator}_check $parameters]
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    ${generator}_draw $parameters
-    gds write $folder/$name.gds
-    puts "wrote $folder/$name.gds"
-}
+source layout/devices.tcl
 
 # A straight body with met1 over both heads; the cell's own ring replaces the generator's.
 proc write_resistor {folder name model w l} {

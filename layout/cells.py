@@ -4,9 +4,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import (DIFF, HVI, HVI_OVER_CELL, HVNTM, MET1, MET2, MET3, NSDM, NWELL, NWELL_OVER_TAP, NWELL_TO_PTAP,
+from draw import (DIFF, HVI, HVI_OVER_CELL, HVNTM, MET1, MET3, NSDM, NWELL, NWELL_OVER_TAP, NWELL_TO_PTAP,
                   POLY, PSDM, RING_WIDTH, ROW_TO_RING, TRACK, TRACK_PITCH, Canvas, Channel, Device, Row, Slot,
-                  device_name, ring, snap)
+                  device_name, label_ports, ring, snap)
 
 RESISTOR_BODY = (66, 13)
 RESISTOR_GAP = 2000          # from a resistor's implants to the next device body
@@ -232,14 +232,7 @@ def build(name, cell, folder):
     places = {"vss": (MET1, 0, RING_WIDTH // 2)}
     if well:
         places[well] = (MET1, 0, ring_top - RING_WIDTH // 2)
-    for channel in channels:
-        for net in channel.nets:
-            if net not in places and channel.reach[net]:
-                places[net] = (MET2, min(channel.reach[net]), channel.y[net])
-    for port in cell["ports"]:
-        if port not in places:
-            raise ValueError(f"{name}: port {port} has no wire to carry its label")
-        canvas.label(places[port][0], port, *places[port][1:])
+    label_ports(canvas, name, cell["ports"], channels, places)
     return layout, top
 
 

@@ -5,9 +5,9 @@ from pathlib import Path
 import klayout.db as db
 
 from cells import implants, load_devices, unique
-from draw import (CONTACT, CONTACT_PITCH, HVI, HVI_OVER_CELL, MCON, MET1, MET2, MET3, NSDM, NWELL,
+from draw import (CONTACT, CONTACT_PITCH, HVI, HVI_OVER_CELL, MCON, MET1, MET3, NSDM, NWELL,
                   NWELL_OVER_TAP, PAD, PSDM, RING_WIDTH, TIE_OVERLAP, TRACK, Canvas, Channel, Row, Slot, bar,
-                  device_name, ring, snap, wire_row)
+                  device_name, label_ports, ring, snap, wire_row)
 
 NWELL_TO_NDIFF = 1000        # from an n row's outline to the n-well edge
 NWELL_TO_PTAP = 500          # diff/tap.20 wants 0.76 um from the well's n tap to the p ring
@@ -261,15 +261,8 @@ def build(name, cell, folder):
         channel.draw(canvas)
 
     # PORT LABELS
-    places = {"vss": (MET1, 0, RING_WIDTH // 2), well: (MET1, 0, ring_top - RING_WIDTH // 2)}
-    for channel in channels:
-        for net in channel.nets:
-            if net not in places and channel.reach[net]:
-                places[net] = (MET2, min(channel.reach[net]), channel.y[net])
-    for port in cell["ports"]:
-        if port not in places:
-            raise ValueError(f"{name}: port {port} has no wire to carry its label")
-        canvas.label(places[port][0], port, *places[port][1:])
+    label_ports(canvas, name, cell["ports"], channels,
+                {"vss": (MET1, 0, RING_WIDTH // 2), well: (MET1, 0, ring_top - RING_WIDTH // 2)})
     return layout, top
 
 

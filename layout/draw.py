@@ -309,3 +309,18 @@ def bar(canvas, y, half, implant):
     for index in range(count):
         x = first + index * CONTACT_PITCH
         canvas.box(LICON, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+
+
+# PORTS
+
+def label_ports(canvas, cell_name, ports, channels, places):
+    """Label each port on its ring (places) or at the left end of its first channel track."""
+    places = dict(places)
+    for channel in channels:
+        for net in channel.nets:
+            if net not in places and channel.reach[net]:
+                places[net] = (MET2, min(channel.reach[net]), channel.y[net])
+    for port in ports:
+        if port not in places:
+            raise ValueError(f"{cell_name}: port {port} has no wire to carry its label")
+        canvas.label(places[port][0], port, *places[port][1:])

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from draw import (HVI, HVI_OVER_CELL, MET1, MET2, MET3, NSDM, HVNTM, NWELL, NWELL_OVER_TAP,
+from draw import (HVI, HVI_OVER_CELL, MET1, MET3, NSDM, HVNTM, NWELL, NWELL_OVER_TAP,
                   NWELL_SPACING, NWELL_TO_PTAP, PSDM, RING_WIDTH, ROW_TO_RING, TRACK, TRUNK_OFFSET, Canvas,
-                  Channel, Device, Row, Slot, bar, centroid, device_name, ring, snap, tie_dummies, wire_row)
+                  Channel, Device, Row, Slot, bar, centroid, device_name, label_ports, ring, snap, tie_dummies,
+                  wire_row)
 
 
 def main(design_path, device_folder, output):
@@ -134,15 +135,8 @@ def main(design_path, device_folder, output):
         channel.draw(canvas)
 
     # PORT LABELS
-    places = {vss: (MET1, 0, RING_WIDTH // 2), vdda: (MET1, 0, source_top - RING_WIDTH // 2)}
-    for channel in (pair_channel, pair_gates, source_gates, mirror_channel):
-        for net in channel.nets:
-            if net not in places and channel.reach[net]:
-                places[net] = (MET2, min(channel.reach[net]), channel.y[net])
-    for port in design["ports"]:
-        if port not in places:
-            raise ValueError(f"port {port} has no wire to carry its label")
-        canvas.label(places[port][0], port, *places[port][1:])
+    label_ports(canvas, "ota", design["ports"], (pair_channel, pair_gates, source_gates, mirror_channel),
+                {vss: (MET1, 0, RING_WIDTH // 2), vdda: (MET1, 0, source_top - RING_WIDTH // 2)})
 
     # GDS
     Path(output).parent.mkdir(parents=True, exist_ok=True)
