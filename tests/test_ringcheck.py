@@ -160,3 +160,20 @@ def test_unreadable_file_fails(tmp_path, capsys, content):
         path.write_bytes(content)
     assert ringcheck.main([str(path)]) == 2
     assert capsys.readouterr().err.startswith("ringcheck: ")
+
+
+# SEARCH LIMIT
+
+@pytest.mark.parametrize("gap, measured", [(4900, True), (5100, False)])
+def test_gap_just_inside_and_past_the_search_limit(tmp_path, gap, measured):
+    drawing = Drawing()
+    tap = band(0, 0, 8000, 12000) - box(0, 6000 - gap // 2, WIDTH, 6000 + gap - gap // 2)
+    drawing.ring(tap, ringcheck.PSDM)
+    drawing.device(4000, 6000, ringcheck.NSDM)
+    result = run(tmp_path, drawing)
+    assert not result.passed
+    assert result.findings[-1] == "device nmos at (4.000, 6.000) um: outside every closed p+ ring"
+    if measured:
+        assert result.worst_gap == pytest.approx(gap / 1000, abs=0.002)
+    else:
+        assert result.worst_gap is None and len(result.findings) == 1
