@@ -29,7 +29,7 @@ Findings of the review
      - Magic's MiM generator silently clamps lengths under 2.0 um. At a typical A0 of 46 dB, C1p needs a piece of 0.132 unit (1.19 um) and C2p, Ch2 and C4 need pieces of 0.003 and 0.0096 unit (negative lengths). Rounding or clamping moves the notch by 0.11 to 0.25 %, and LVS can still pass after parallel merging.
      - high
      - A fraction under 0.212 is drawn as one lengthened unit of 1 + f. The plan refuses any length outside 2 to 30 um, and the layout script checks the drawn length.
-     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. The drawn-length check belongs to the filter layout, which is not built (``unbuilt:layout``).
+     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. layout/cap_array.py reads back the length of every piece that Magic drew and stops when it differs from the plan. Magic also drew lengths that are odd multiples of 5 nm 5 nm long, which layout/mim_devices.tcl trims ("Layout of the filter's cells", Capacitor array).
    * - D4
      - A probe of 112 kit devices took 1.08 s per clock period at reltol 1e-3 and 3.27 s with the 1 MHz square. The first bench plan then came to about 17,100 CPU seconds, 45 to 50 minutes on 8 cores against a target of 30 and a limit of 60.
      - high
@@ -54,7 +54,7 @@ Findings of the review
      - The notch zeros do not depend on C2. A C2 unit removed through the shared plan changes schematic and layout alike, so LVS passes, and only the poles and the 500 Hz gain move, inside every binding row.
      - medium
      - The fault is planted in the layout script only, so LVS sees 24.73 against 25.73 units (3.9 % against a 1 % match). The same removal through the plan is recorded here as caught by no binding row. Our own C1-unit fault through the plan moves the notch instead.
-     - The z-model predicts both removals ("Z-model and the FGI integrators", Fault predictions): C2 moves the poles and the 500 Hz gain with the notch unchanged, and C1 moves the notch. [[fault]] c2_unit_removed, fails lvs (filter layout, not built). [[fault]] c1_unit_removed, a patch to the capacitor plan, fails notch_frequency on the schematic (51.048 Hz at tt, +1.97 %).
+     - The z-model predicts both removals ("Z-model and the FGI integrators", Fault predictions): C2 moves the poles and the 500 Hz gain with the notch unchanged, and C1 moves the notch. [[fault]] c2_unit_removed, a patch to the array's layout script, fails the lvs of cap_array in signoff/cells.toml (C2 2,504.7 against 2,604.7 um2 of capm). [[fault]] c1_unit_removed, a patch to the capacitor plan, fails notch_frequency on the schematic (51.048 Hz at tt, +1.97 %).
    * - D9
      - In the ideal z-model, reading v2 half a period late or early through C4 and C5 moves only the poles. The notch stays at 138 dB and the 500 Hz gain moves by 0.16 dB either way. The real FGI output in phase 2 is not the held value, so the outcome depends on the rebuilt circuit.
      - medium
