@@ -891,3 +891,7 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 15
 
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s. With the supply and clear benches and the two fault runs, commit e970f69 took 1,467 s (2,834 CPU s), of which the filter's sign-off took 1,402 s (1,141 s of benches and 261 s of faults), against the 45 minutes allowed. Over the whole run the two cores were busy 1.93 of the time, so the filter's own run keeps both cores nearly full. The tests take 40 s, 26 s of them the clear fault's copy. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
+
+The whole ``.ci/run`` on a fresh clone of commit 5506817 under ``taskset -c 0,1`` passed in 2,809 s, over the 45 minutes (2,700 s) that the two-core budget allows and within the limit of 60: install 10 s, size 7, netlist 1, benches 5, layout 3, ringcheck 1, tests 68, the OTA's sign-off 15, the cells' 25, the filter's 2,674 (2,069 s of benches and 604 s of faults) and the brown-out monitor's 0. A sign-off of the filter on four of the machine's other cores ran beside it for part of the time. The benches of issues 13 and 14 (ripple 531 CPU s, startup 335) and the fault runs (604 s) are the growth since commit e970f69.
+
+signoff takes the runs of all benches in the order of the configuration onto its free workers, one bench's corners after another: a sign-off of the clear, supply and noise benches alone on two cores (a scratch configuration on the tree of commit 5506817, 57 s) started the first supply run when the fourth clear run ended, while the fifth still ran on the other core. The ripple bench was listed fifth, after the response runs, so its one run of 531 CPU s ran with only noise and startup beside it. signoff/notch_filter.toml now lists its benches longest run first (ripple, response, psrr, startup, clear, supply, noise), so that the ripple run shares the cores with the response runs; this changes no run and no row. The fault runs take one run at a time, and no key of the configuration sets that.
