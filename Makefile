@@ -79,7 +79,7 @@ $(SWITCH_CELLS:%=build/layout/%.gds): build/layout/%.gds: $(DEVICES) layout/cell
 build/layout/clockgen.gds: $(DEVICES) layout/clockgen.py layout/cells.py layout/draw.py
 	$(KLAYOUT_PYTHON) layout/clockgen.py design/cells.json build/layout/devices $@
 
-build/layout/devices/mim.done: design/plan.json layout/mim_devices.tcl
+build/layout/devices/mim.done: design/plan.json layout/mim_devices.tcl layout/devices.tcl
 	mkdir -p build/layout/devices
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mim_devices.tcl < /dev/null
 	touch $@

@@ -12,15 +12,10 @@ source layout/devices.tcl
 # A straight body with met1 over both heads; the cell's own ring replaces the generator's.
 proc write_resistor {folder name model w l} {
     set generator sky130::sky130_fd_pr__${model}
-    set parameters [dict merge [${generator}_defaults] \
+    set parameters [generator_parameters $generator \
         [dict create w $w l $l m 1 nx 1 guard 0 snake 0 full_metal 1 vias 1]]
-    set parameters [${generator}_check $parameters]
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    ${generator}_draw $parameters
-    gds write $folder/$name.gds
-    puts "wrote $folder/$name.gds"
+    draw_generated $name $generator $parameters
+    write_gds $folder $name
 }
 
 # ONE FILE PER DISTINCT DEVICE

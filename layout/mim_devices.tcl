@@ -7,6 +7,8 @@ set channel [open design/plan.json]
 set plan [json::json2dict [read $channel]]
 close $channel
 
+source layout/devices.tcl
+
 set model [dict get $plan model]
 set unit_w [dict get $plan unit w_um]
 set unit_l [dict get $plan unit l_um]
@@ -19,15 +21,11 @@ proc mim_name {model w l} {
 # The generator's own defaults otherwise: one capacitor, both plates contacted, no dummy.
 proc write_mim {folder name model w l} {
     set generator sky130::${model}
-    set parameters [dict merge [${generator}_defaults] [dict create w $w l $l nx 1 ny 1]]
-    set parameters [${generator}_check $parameters]
+    set parameters [generator_parameters $generator [dict create w $w l $l nx 1 ny 1]]
     if {[dict get $parameters l] != $l || [dict get $parameters w] != $w} {
         puts stderr "$name: the generator changed $w x $l um to [dict get $parameters w] x [dict get $parameters l] um"
     }
-    cellname create $name
-    load $name
-    box values 0 0 0 0
-    ${generator}_draw $parameters
+    draw_generated $name $generator $parameters
 
     # The generator grows the plate by l/2 each way from the origin, and Magic rounds each half to
     # its 5 nm grid, so an odd multiple of 5 nm comes out 5 nm long. Trim that row off the top edge
@@ -43,8 +41,7 @@ proc write_mim {folder name model w l} {
         box values $left [expr {$top - 1}] $right $top
         erase mimcap
     }
-    gds write $folder/$name.gds
-    puts "wrote $folder/$name.gds"
+    write_gds $folder $name
 }
 
 # UNIT AND ODD PIECES
