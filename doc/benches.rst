@@ -894,4 +894,4 @@ The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner
 
 The whole ``.ci/run`` on a fresh clone of commit 5506817 under ``taskset -c 0,1`` passed in 2,809 s, over the 45 minutes (2,700 s) that the two-core budget allows and within the limit of 60: install 10 s, size 7, netlist 1, benches 5, layout 3, ringcheck 1, tests 68, the OTA's sign-off 15, the cells' 25, the filter's 2,674 (2,069 s of benches and 604 s of faults) and the brown-out monitor's 0. A sign-off of the filter on four of the machine's other cores ran beside it for part of the time. The benches of issues 13 and 14 (ripple 531 CPU s, startup 335) and the fault runs (604 s) are the growth since commit e970f69.
 
-signoff takes the runs of all benches in the order of the configuration onto its free workers, one bench's corners after another: a sign-off of the clear, supply and noise benches alone on two cores (a scratch configuration on the tree of commit 5506817, 57 s) started the first supply run when the fourth clear run ended, while the fifth still ran on the other core. The ripple bench was listed fifth, after the response runs, so its one run of 531 CPU s ran with only noise and startup beside it. signoff/notch_filter.toml now lists its benches longest run first (ripple, response, psrr, startup, clear, supply, noise), so that the ripple run shares the cores with the response runs; this changes no run and no row. The fault runs take one run at a time, and no key of the configuration sets that.
+The order of the benches in signoff/notch_filter.toml does not set the order of the runs. A .ci/run of commit 3efc888, which listed the benches longest run first, was stopped after 13 minutes. Its run folders, by time of creation, show the response runs at the five corners first, then the psrr, supply and startup runs, and then the 40 Monte Carlo samples of the response bench at tt, two at a time. This follows the order of the specification's rows (the locked rows first) and not that of the benches, so the reorder was reverted. Where the ripple run falls in that order was not seen before the run was stopped. The fault runs take one run at a time, and no key of the configuration sets that.
