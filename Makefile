@@ -57,11 +57,11 @@ build/bench/levels.sp: design/filter.toml
 	$(PYTHON) -m wimprew.cli levels --out $@
 
 # LAYOUT
-SWITCH_CELLS := nsw nsum tg bias
+SWITCH_CELLS := nsw nsum tg inv bias
 CELL_GDS := $(SWITCH_CELLS:%=build/layout/%.gds) build/layout/clockgen.gds
 DEVICES := build/layout/devices/cells.done
 
-layout: build/layout/ota.gds $(CELL_GDS) build/layout/cap_array.gds build/layout/cap_array.spice
+layout: build/layout/notch_filter.gds build/layout/cap_array.spice
 
 build/layout/ota.gds: design/ota.json layout/ota_devices.tcl layout/devices.tcl layout/ota.py layout/draw.py
 	mkdir -p build/layout
@@ -87,18 +87,27 @@ build/layout/devices/mim.done: design/plan.json layout/mim_devices.tcl layout/de
 build/layout/cap_array.gds: build/layout/devices/mim.done design/plan.json layout/cap_array.py layout/draw.py
 	$(KLAYOUT_PYTHON) layout/cap_array.py design/plan.json build/layout/devices $@
 
+# the whole filter, placed and wired from the signed-off cells
+build/layout/notch_filter.gds: build/layout/ota.gds $(CELL_GDS) build/layout/cap_array.gds netlist/notch_filter.spice layout/assemble.py layout/draw.py
+	$(KLAYOUT_PYTHON) layout/assemble.py build/layout netlist/notch_filter.spice $@
+
 # The array's LVS schematic is every MiM line of the filter's netlist.
 build/layout/cap_array.spice: netlist/notch_filter.spice wimprew/caparray.py
 	mkdir -p build/layout
 	$(PYTHON) -m wimprew.caparray $< $@
 
-# Every guard ring of every cell; the capacitor array has none, its dummy units shield it.
+# Every guard ring of every cell; the capacitor array has none, its dummy units shield it. In the
+# filter the OTAs and the bias also share one p+ ring of their own. The filter is built only after
+# the cells pass, because a cell without its ring cannot be assembled.
 ringcheck: build/layout/ota.gds $(CELL_GDS)
 	$(PYTHON) -m wimprew.ringcheck $^
+	$(MAKE) --no-print-directory build/layout/notch_filter.gds
+	$(PYTHON) -m wimprew.ringcheck build/layout/notch_filter.gds --around ota,bias
 
-# the array's placement for doc/layout.rst
-picture: build/layout/cap_array.gds
+# the array's placement and the filter's floorplan for doc/layout.rst
+picture: build/layout/cap_array.gds build/layout/notch_filter.gds
 	$(KLAYOUT_PYTHON) layout/picture.py $< doc/cap_array.png
+	$(KLAYOUT_PYTHON) layout/floorplan.py build/layout/notch_filter.gds doc/notch_filter.png
 
 # SIGN-OFF
 # Each run's output is kept in build/signoff_<name>.txt, and its last line is repeated at the end.

@@ -537,7 +537,7 @@ bench/notch_filter/supply.sp holds clr for the operating point, releases it a qu
 Clear
 -----
 
-bench/notch_filter/clear.sp starts with both integrators charged (the .ic state and the operating point put v1 and vout 0.96 to 1.32 V from vcm), asserts clr for one period from a quarter period into period 2 with the clock running, and releases it as a 100 mV, 50 Hz tone crosses zero. The holds are those of the response bench. The post script (``python3 -m wimprew.clear``) compares v1 and vout at the end of each phase 1 from the release on with the z-model's response from rest to the sampled tone, and prints the difference two periods after clr rises (v1_error_mv, vout_error_mv) and the largest vout difference over the nine periods from the release (release_error_mv). The rows clear_v1 and clear_vout are the project's own, within the 20 mV of startup_output. They are stretch rows, printed at every corner, and two [[goal]] entries hold the worst corner of each to 20 mV, because an own binding row would fail on the missing layout and the pending list cannot take a row for it.
+bench/notch_filter/clear.sp starts with both integrators charged (the .ic state and the operating point put v1 and vout 0.96 to 1.32 V from vcm), asserts clr for one period from a quarter period into period 2 with the clock running, and releases it as a 100 mV, 50 Hz tone crosses zero. The holds are those of the response bench. The post script (``python3 -m wimprew.clear``) compares v1 and vout at the end of each phase 1 from the release on with the z-model's response from rest to the sampled tone, and prints the difference two periods after clr rises (v1_error_mv, vout_error_mv) and the largest vout difference over the nine periods from the release (release_error_mv). The rows clear_v1 and clear_vout are the project's own, within the 20 mV of startup_output. While the filter had no layout they were stretch rows held by two [[goal]] entries, because an own binding row would have failed on the missing layout. With the layout they are binding rows at every corner on the extracted filter, and the goals are gone. After extraction v1 is 8.5 to 15.2 mV and vout 1.6 to 2.9 mV from the cleared response (``signoff run signoff/notch_filter.toml`` on the tree of the commit that brings the layout).
 
 .. list-table::
    :header-rows: 1
@@ -797,7 +797,7 @@ These come from ``signoff sim signoff/notch_filter.toml noise --schematic`` on t
 Faults of the filter
 --------------------
 
-Three faults are planted on the schematic by [[fault]] entries of signoff/notch_filter.toml, each a patch applied to a copy and rebuilt with ``make renew netlist benches``. Their item is the row's schematic item, because the row itself already fails on the missing layout.
+Seven faults are [[fault]] entries of signoff/notch_filter.toml, each a patch that signoff applies to a copy of the project. The three on the schematic were first judged on the schematic items of their rows, before the filter was laid out:
 
 .. list-table::
    :header-rows: 1
@@ -805,25 +805,46 @@ Three faults are planted on the schematic by [[fault]] entries of signoff/notch_
    * - Fault
      - Patch
      - Predicted ("Z-model and the FGI integrators", Fault predictions)
-     - Seen at tt
+     - Seen at tt on the schematic
      - Fails
    * - c1_unit_removed
      - the capacitor plan draws C1 with one unit fewer
      - 50.981 Hz (+1.96 %), 28.1 dB
      - 51.048 Hz (+1.97 % from 50.061 Hz), 27.5 dB
-     - notch_frequency/schematic
+     - notch_frequency
    * - ki89_phase_swapped
      - C4 and C5 take vout at the end of phase 2 and give their charge in phase 1
      - 50.466 Hz (+0.93 %), 31.2 dB
      - 50.506 Hz (+0.89 %), 30.9 dB
-     - attenuation_50hz/schematic
+     - attenuation_50hz
    * - ota_bias_to_vdda
      - the OTAs' bias node tied to vdda, both tails off
      - psrr_1khz 50 to 55 dB, by hand in the patch
      - 46.7 dB (signal -5.4 dB, supply -52.1 dB), 43.5 dB at sf_cold
-     - none, listed as ``notch_filter:faults:ota_bias_to_vdda``
+     - none
 
-The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy, and for ota_bias_to_vdda from ``signoff sim signoff/notch_filter.toml psrr --schematic`` on a copy of commit d4f413b with the patch applied. Each fault run of the sign-off simulates its row alone at the five corners, one run at a time.
+The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy, and for ota_bias_to_vdda from ``signoff sim signoff/notch_filter.toml psrr --schematic`` on a copy of commit d4f413b with the patch applied.
+
+With the layout in the configuration, every fault is built with ``make renew netlist benches layout`` and judged on the extracted filter. notch_frequency, attenuation_50hz and psrr_1khz already miss after extraction ("Layout of the filter", Couplings after extraction), so signoff reports that these three faults can catch nothing, and they are listed as ``notch_filter:faults:c1_unit_removed``, ``ki89_phase_swapped`` and ``ota_bias_to_vdda`` until their rows are met. The other four are caught in ``signoff run signoff/notch_filter.toml`` on the tree of the commit that brings this note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - nagaraj_ch_dropped
+     - wimprew/prewarp.py leaves Ch out of the Nagaraj sum
+     - tests/test_prewarp.py::test_worked_example
+   * - bias_startup_removed
+     - the bias cell without its start-up device MS3
+     - startup_bias
+   * - c2_unit_removed
+     - layout/cap_array.py draws the first whole unit of C2 as a dummy, so the schematic keeps the planned count
+     - lvs of the filter
+   * - guard_ring_deleted
+     - layout/assemble.py leaves out the p+ ring around the OTAs and the bias
+     - ``make ringcheck``: "no closed p+ ring around bias, ota and ota"
 
 With both tails off the OTAs' outputs float, and the filter becomes a passive network of capacitors and switches. The tone still reaches vout through C7 and C2, about one half, as estimated. The ripple reaches it 5 to 10 dB more strongly than the estimate of the junction and overlap paths, so psrr_1khz lands at 43.5 to 49.9 dB over the corners and stays above its limit of 40 dB. The response bench on the same copy voids the run instead of failing its rows, because the dead filter leaves 461 uV of fit residual (tests/cases/response/dead_filter, ``miss:response_dead_filter``). A designer learns of a dead filter from the response rows as "not measured", which fails the sign-off but catches no fault.
 
@@ -893,5 +914,9 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s. With the supply and clear benches and the two fault runs, commit e970f69 took 1,467 s (2,834 CPU s), of which the filter's sign-off took 1,402 s (1,141 s of benches and 261 s of faults), against the 45 minutes allowed. Over the whole run the two cores were busy 1.93 of the time, so the filter's own run keeps both cores nearly full. The tests take 40 s, 26 s of them the clear fault's copy. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
 
 The whole ``.ci/run`` on a fresh clone of commit 5506817 under ``taskset -c 0,1`` passed in 2,809 s, over the 45 minutes (2,700 s) that the two-core budget allows and within the limit of 60: install 10 s, size 7, netlist 1, benches 5, layout 3, ringcheck 1, tests 68, the OTA's sign-off 15, the cells' 25, the filter's 2,674 (2,069 s of benches and 604 s of faults) and the brown-out monitor's 0. A sign-off of the filter on four of the machine's other cores ran beside it for part of the time. The benches of issues 13 and 14 (ripple 531 CPU s, startup 335) and the fault runs (604 s) are the growth since commit e970f69.
+
+With the layout in the configuration every bench runs on the extracted filter, which Magic gives with 667 capacitors and the diffusion areas of every transistor. One run at tt of each bench with ``signoff sim signoff/notch_filter.toml BENCH --corner tt --samples 0``, with and without ``--schematic``, each alone on one core while other runs used the machine's other cores, took (CPU s, extracted against schematic): response 81.9 against 66.8, psrr 61.5 against 51.0, startup 48.0 against 40.8, clear 34.2 against 19.6 and supply 9.8 against 5.3. Each extracted figure includes about 4 s of extraction, which the sign-off does once. A period therefore costs about 1.2 times the schematic's. The ripple run took 478 CPU s extracted. These schematic figures are higher than those of the table, which were measured on another machine. DRC of the filter takes 11 s, LVS 3 s and the extraction 3 s.
+
+The whole ``.ci/run`` on a fresh clone of commit b94d98e (schematic benches) under ``taskset -c 0,1`` passed in 2,393 s: install 7 s, size 6, netlist 1, benches 4, layout 3, ringcheck 0, tests 54, the OTA's sign-off 12, the cells' 24, the filter's 2,280 (1,769 s of benches and 511 s of faults) and the brown-out monitor's 1. The filter's sign-off on the extracted netlist took 1,495 s on six cores (1,084 s of benches and 411 s of faults), while that .ci/run used the other two.
 
 The order of the benches in signoff/notch_filter.toml does not set the order of the runs. A .ci/run of commit 3efc888, which listed the benches longest run first, was stopped after 13 minutes. Its run folders, by time of creation, show the response runs at the five corners first, then the psrr, supply and startup runs, and then the 40 Monte Carlo samples of the response bench at tt, two at a time. This follows the order of the specification's rows (the locked rows first) and not that of the benches, so the reorder was reverted. Where the ripple run falls in that order was not seen before the run was stopped. The fault runs take one run at a time, and no key of the configuration sets that.

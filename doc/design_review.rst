@@ -29,7 +29,7 @@ Findings of the review
      - Magic's MiM generator silently clamps lengths under 2.0 um. At a typical A0 of 46 dB, C1p needs a piece of 0.132 unit (1.19 um) and C2p, Ch2 and C4 need pieces of 0.003 and 0.0096 unit (negative lengths). Rounding or clamping moves the notch by 0.11 to 0.25 %, and LVS can still pass after parallel merging.
      - high
      - A fraction under 0.212 is drawn as one lengthened unit of 1 + f. The plan refuses any length outside 2 to 30 um, and the layout script checks the drawn length.
-     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. layout/cap_array.py reads back the length of every piece that Magic drew and stops when it differs from the plan. Magic also drew lengths that are odd multiples of 5 nm 5 nm long, which layout/mim_devices.tcl trims ("Layout of the filter's cells", Capacitor array).
+     - ``tests/test_capplan.py`` sweeps A0 from 40 to 55 dB and the summing-node capacitance from 0 to 2 units, with cases just past 2 um and 30 um. The committed plan draws C4 as one unit lengthened to 10.095 um. layout/cap_array.py reads back the length of every piece that Magic drew and stops when it differs from the plan. Magic also drew lengths that are odd multiples of 5 nm 5 nm long, which layout/mim_devices.tcl trims ("Layout of the filter", Capacitor array).
    * - D4
      - A probe of 112 kit devices took 1.08 s per clock period at reltol 1e-3 and 3.27 s with the 1 MHz square. The first bench plan then came to about 17,100 CPU seconds, 45 to 50 minutes on 8 cores against a target of 30 and a limit of 60.
      - high
@@ -164,4 +164,4 @@ A second reading of the architecture found three more cases, by reading alone. T
      - clr is held until both rails and the filter's bias are good, or for a guaranteed delay of more than 2 ms after both rails are up. startup_output is measured with the monitor driving clr.
    * - review2_clear_rows (carried)
      - No sign-off row shows that clr clears the integrators. A clear switch across C2 wired wrongly in both schematic and layout passes LVS, the response, PSRR and supply benches run with clr low, and the startup bench starts from 0 V with C2 already empty. The clear bench has no named figure and no row.
-     - Starting from charged integrators, the clear bench (bench/notch_filter/clear.sp) prints both integrator outputs two periods after clr is asserted, against the cleared filter's response from rest, and the largest error after release. The rows clear_v1 and clear_vout are printed at every corner and two goals hold their worst corner to 20 mV, because an own binding row would fail on the missing layout and could not be listed. ``tests/test_clear_fault.py`` plants a clear switch across C2 wired open in a copy and sees the vout row missed (228 mV at tt).
+     - Starting from charged integrators, the clear bench (bench/notch_filter/clear.sp) prints both integrator outputs two periods after clr is asserted, against the cleared filter's response from rest, and the largest error after release. The rows clear_v1 and clear_vout are binding at every corner on the extracted filter (8.5 to 15.2 mV and 1.6 to 2.9 mV). ``tests/test_clear_fault.py`` plants a clear switch across C2 wired open in a copy and sees the vout row missed (228 mV at tt).

@@ -1,9 +1,78 @@
-Layout of the filter's cells
-============================
+Layout of the filter
+====================
 
 The filter is laid out whole, from cells that are drawn and signed off one by one before they are placed. Magic's device generators write every transistor, resistor and MiM capacitor from the sizes that ``wimprew size`` writes (design/cells.json for the switches, clock generator and bias, design/plan.json for the capacitors), and klayout.db scripts place and wire them. The drawing helpers (canvas, rows, device slots, channels, rings and bars) sit in layout/draw.py, which the OTA's script uses too. The OTA rebuilt with it is identical to the earlier one (an XOR of the two GDS files is empty).
 
 ``signoff run signoff/cells.toml`` checks every cell on the kit's full DRC decks (KLayout and Magic) and in LVS against its subcircuit in the filter's netlist, with pins and device sizes. The capacitor array is matched against build/layout/cap_array.spice, which ``python3 -m wimprew.caparray`` copies from the MiM lines of the filter's netlist. The same configuration judges the clock generator's timing on its extracted netlist and holds each cell to its share of the area.
+
+The filter
+----------
+
+layout/assemble.py (klayout.db) places the signed-off cells and draws every wire and via of the top cell ``notch_filter``. It reads the net of every pin from the filter's netlist (netlist/notch_filter.spice), so a patch to the filter generator changes schematic and layout alike. The picture is made from the GDS by ``make picture`` (layout/floorplan.py).
+
+.. image:: notch_filter.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Place
+     - Size (um)
+   * - capacitor array
+     - right, pins on met4 at its left edge
+     - 225.88 x 155.72
+   * - 17 nsw and 5 nsum
+     - one column between the channel and the array, the switches of the first integrator at the top
+     - 5.64 x 152.97
+   * - routing channel
+     - 38 vertical met3 lines at 0.8 um pitch, clock lines farthest from the array
+     - 30.4 x 211
+   * - 6 tg and the clear inverter
+     - one column on the far side of the channel, above the clock generator
+     - 11.04 x 142
+   * - clock generator
+     - bottom left, on vddd, 98 um below the nearer OTA
+     - 50.48 x 60.46
+   * - OTAs and bias
+     - above the array, side by side in one p+ guard ring on vss, with four local lines (ib1, ib2, vdda, vss) between the second OTA and the bias
+     - 243.76 x 50.74
+
+Every pin leaves its cell on met2 along its own track, which no other net of the cell shares in the cells that layout/cells.py and layout/ota.py draw, and ends on a via2 to its line. Where another net's met2 lies on the way (the phase 1 outputs of the clock generator, the second OTA's inputs and output, and the first OTA's bias input), the pin rises through via2 and via3 at the end of its own piece and crosses on met4, which no cell but the array uses. The array's pins reach their lines on met4 over the column of switches. The far column's cells are placed one after another from the bottom, each at the first height where none of its wires comes within 0.8 um of a wire already in the channel, so they stand up to 4.3 um apart under one hvi layer. The lines of nets that hold charge near vcm (s1, s2, x1, x2, hp1, hp2 and the top plates b3 to b6) are kept apart from the swinging ones by vss lines, and every summing node and OTA input line has a vss line on each side.
+
+vdda runs only inside the guard ring, on a local line to both OTAs and the bias. vddd has its own line in the channel to the clock generator, the transmission gates and the inverter. vss is the only net that taps the substrate: its lines in the channel are joined by met4 straps at both ends, every cell's ring reaches the nearest of them from a corner, and the guard ring joins the ring of the first OTA through a met1 bridge. The ports vdda, vddd, vss, vin, vout, vcm, clk and clr, and v1 for the benches' probe, are labelled on their met3 lines in the top cell, and the cells' own labels are removed when they are copied in.
+
+``signoff run signoff/notch_filter.toml`` on the tree of the commit that brings this note (cores 2 to 7 of the machine, during a .ci/run on cores 0 and 1):
+
+- DRC: clean on the kit's KLayout deck and Magic's full rules (11 s).
+- LVS: 294 devices and 8 ports match, with device sizes (3 s).
+- Extraction: runs (3 s), with 667 capacitors.
+- Area: 327.74 x 211.06 um, 69,171 um2, within the specification's 100,000 um2 but 9,171 um2 over our target of 60,000 um2. The cells take 50,388 um2. The rest is the channel (about 6,400 um2 over the full height), the clock generator's width beside the far column (about 5,900 um2 of empty space above it) and the space right of the guard ring above the array. A first arrangement with the OTAs stacked measured 316.00 x 259.79 um (82,094 um2).
+- ``make ringcheck``: every ring of the filter is closed (47 rings, 149 devices), and one p+ ring holds both OTAs and the bias (``--around ota,bias``).
+
+Couplings after extraction
+--------------------------
+
+The extracted netlist shows the plates that hold charge near vcm coupled to swinging nets, almost all inside the capacitor array, whose extraction alone gives nearly the same figures. The array runs the bottom plates in met3 lanes beside each other, and the holding plates hp1 and hp2 (the bottom plates of Ch1 and Ch2) are bottom-plate nets there, although they are switched between a summing node and vcm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Largest couplings to other signal nets (fF)
+   * - hp2
+     - v1 89.0, vout 40.7, hp1 22.6, vin 21.3
+   * - hp1
+     - a6 20.4, x1 10.5
+   * - s1
+     - s2 16.6, x2 7.2
+   * - s2
+     - x2 12.8, b3 3.2, v1 1.8
+   * - x1
+     - hp1 10.5, vcm 4.0, x2 3.7, v1 2.9, b6 2.9
+   * - b3 to b6
+     - their neighbours b3 to b6 7.1 to 14.5, s1 or s2 at most 3.2
+
+The error budget allows 0.05 % of C1 or C2, about 2.5 fF, for wiring coupling into summing nodes. A coupling from v1 into hp2 acts as a capacitor from v1 into the second integrator in phase 1, in parallel with C3 (one unit), so the notch and the gains move. The benches give, after extraction, the notch at 51.90 to 52.38 Hz, 20.1 to 22.1 dB at 50 Hz, the 5 Hz gain 0.71 to 0.90 dB high and psrr_1khz 39.5 to 50.1 dB, with the 500 Hz gain, the supply current, the start-up and the clear rows met ("Benches", Bench budget). These rows stay pending, and ``miss:array_summing_coupling`` holds the couplings.
 
 Cells
 -----
@@ -55,6 +124,13 @@ Sizes and figures from ``signoff run signoff/cells.toml`` on the tree of the com
      - 250
      - 15.2
      - 6
+   * - inv
+     - layout/cells.py
+     - 11.04 x 15.96
+     - 176
+     - 200
+     - 13.4
+     - 1
    * - nsw
      - layout/cells.py
      - 5.64 x 7.08
@@ -70,7 +146,7 @@ Sizes and figures from ``signoff run signoff/cells.toml`` on the tree of the com
      - 1.0
      - 5
 
-The cells of one filter add up to 50,212 um2 (52,388 um2 at their budgets), against the target of 60,000 um2 for the whole filter and the specification's 100,000 um2. That leaves about 9,800 um2 for placement, rails and wiring. The OTA's figures are those of "OTA" (Layout), its own sign-off.
+The cells of one filter add up to 50,388 um2 (52,588 um2 at their budgets), against the target of 60,000 um2 for the whole filter and the specification's 100,000 um2. The clear inverter (inv) joined them with the filter's assembly. The OTA's figures are those of "OTA" (Layout), its own sign-off.
 
 Capacitor array
 ---------------
@@ -136,7 +212,7 @@ Guard rings
 
 ``python3 -m wimprew.ringcheck`` opens a GDS with klayout.db and merges the tap of each kind: p+ tap under psdm outside the n-well, and n+ tap under nsdm inside it. Each hole of a merged polygon is a closed loop. Every gate (poly over diffusion) must lie inside a loop of its own kind, an NMOS in a p+ loop and a PMOS in an n-well loop. For a gate that does not, the tap of its kind is closed (grown and shrunk by the same radius) until a loop forms around it, and the gap is reported as twice the smallest such radius, to 2 nm, at the place where that closing first adds tap. Gaps up to 5 um are measured, and a device that no closing encloses is reported alone. A missing, empty or unreadable file and a layout without gates and taps stop it with exit 2.
 
-``make ringcheck`` runs it on the OTA and on every cell above except the capacitor array, which holds no device and no ring. Every ring is one closed loop around its devices:
+``make ringcheck`` runs it on the OTA and on every cell above except the capacitor array, which holds no device and no ring, and then on the filter. Every ring is one closed loop around its devices:
 
 .. list-table::
    :header-rows: 1
@@ -169,13 +245,23 @@ Guard rings
      - 1
      - 1
      - 1
+   * - inv
+     - 2
+     - 2
+     - 2
+   * - notch_filter
+     - 47
+     - 52
+     - 149
+
+In the filter ``--around ota,bias`` also asks for one hole of the top cell's merged p+ tap that holds the outlines of both OTAs and the bias together. A loop of a cell's own ring does not count, and the message names the cells that no ring holds.
 
 A cut of 0.3 um through the left side of the rings of tg, bias and the OTA, made on copies of their GDS files, was reported as a gap of 0.300 um at the cut, with every device inside named as outside a closed ring.
 
 Faults
 ------
 
-Both are [[fault]] entries of signoff/cells.toml, planted by signoff in a copy of the project.
+Both are [[fault]] entries of signoff/cells.toml, planted by signoff in a copy of the project. signoff/notch_filter.toml holds the same C2 patch, caught by the filter's LVS, and its own guard_ring_deleted, which leaves out the ring around the OTAs and the bias ("Benches", Faults of the filter).
 
 .. list-table::
    :header-rows: 1

@@ -8,9 +8,9 @@ PATCH = ROOT / "tests" / "faults" / "c2_clear_open.patch"
 LIMIT_MV = 20.0
 
 
-def run(command, folder):
+def run(command, folder, status=0):
     result = subprocess.run(command, cwd=folder, shell=True, capture_output=True, text=True)
-    assert result.returncode == 0, f"{command}: {result.stdout[-2000:]}{result.stderr[-2000:]}"
+    assert result.returncode == status, f"{command}: {result.stdout[-2000:]}{result.stderr[-2000:]}"
     return result.stdout
 
 
@@ -44,6 +44,7 @@ def test_clear_switch_across_c2_wired_open_fails_the_vout_row(tmp_path):
     run(f"patch -p1 < {PATCH}", copy)
     run("make renew netlist benches", copy)
 
-    output = run("signoff sim signoff/notch_filter.toml clear --corner tt --schematic", copy)
+    # clear_vout is a binding row, so signoff sim exits 1 when it misses
+    output = run("signoff sim signoff/notch_filter.toml clear --corner tt --schematic", copy, status=1)
     assert vout_error_mv(output) > LIMIT_MV
     assert "row clear_vout, missed on the schematic" in output

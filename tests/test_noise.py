@@ -69,3 +69,33 @@ def test_no_corner_is_an_error(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert noise.main([]) == 1
     assert capsys.readouterr().out == ""
+
+
+# NETLIST OF THE .noise RUN
+
+CELLS_TEXT = ".subckt ota a b\n.ends\n.subckt bias a b\n.ends\n"
+FLAT_TEXT = "* extracted\n.subckt notch_filter vdda vss\nX0 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\n.ends\n"
+
+
+def test_a_netlist_with_the_cells_is_used_as_it_is(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS_TEXT)
+    assert noise.cells_netlist(netlist, tmp_path / "absent.spice") == netlist
+
+
+def test_a_flat_netlist_takes_the_cells_from_the_schematic(tmp_path, capsys):
+    flat, schematic = tmp_path / "flat.spice", tmp_path / "schematic.spice"
+    flat.write_text(FLAT_TEXT)
+    schematic.write_text(CELLS_TEXT)
+    assert noise.cells_netlist(flat, schematic) == schematic
+    assert "taken from" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("schematic_text", [None, FLAT_TEXT, ".subckt ota a b\n.ends\n"])
+def test_no_netlist_with_both_cells_fails(tmp_path, schematic_text):
+    flat, schematic = tmp_path / "flat.spice", tmp_path / "schematic.spice"
+    flat.write_text(FLAT_TEXT)
+    if schematic_text is not None:
+        schematic.write_text(schematic_text)
+    with pytest.raises(InputError):
+        noise.cells_netlist(flat, schematic)

@@ -177,3 +177,99 @@ def test_gap_just_inside_and_past_the_search_limit(tmp_path, gap, measured):
         assert result.worst_gap == pytest.approx(gap / 1000, abs=0.002)
     else:
         assert result.worst_gap is None and len(result.findings) == 1
+
+
+# SHARED RING AROUND INSTANCES
+
+OWN_BOX = (-IMPLANT_OVER, -IMPLANT_OVER, 6000 + IMPLANT_OVER, 5000 + IMPLANT_OVER)   # of a placed cell
+PITCH = 8000
+
+
+def place(drawing, name, x):
+    """An instance at (x, 0) of a cell that holds one NMOS in a p+ ring of its own."""
+    if not drawing.layout.has_cell(name):
+        top, drawing.top = drawing.top, drawing.layout.create_cell(name)
+        nmos_ring(drawing)
+        drawing.top = top
+    index = drawing.layout.cell(name).cell_index()
+    drawing.top.insert(db.CellInstArray(index, db.Trans(x, 0)))
+
+
+def shared_ring(drawing, count, right_margin=500, gap=0):
+    """A p+ ring 0.5 um clear of the first count instances, and right_margin clear on the right."""
+    left, bottom, right, top = OWN_BOX
+    right += (count - 1) * PITCH + right_margin
+    margin = WIDTH + 500
+    tap = band(left - margin, bottom - margin, right + WIDTH, top + margin)
+    if gap:
+        tap -= box(left - margin, 2500, left - 500, 2500 + gap)
+    drawing.ring(tap, ringcheck.PSDM)
+
+
+def pair(ring=True, gap=0):
+    drawing = Drawing()
+    place(drawing, "ota", 0)
+    place(drawing, "bias", PITCH)
+    if ring:
+        shared_ring(drawing, 2, gap=gap)
+    return drawing
+
+
+def around(tmp_path, drawing, names="ota,bias"):
+    return ringcheck.check(drawing.save(tmp_path / "test.gds"), around=ringcheck.around_names(names))
+
+
+def test_shared_ring_around_two_instances_passes(tmp_path, capsys):
+    path = pair().save(tmp_path / "test.gds")
+    assert ringcheck.main([str(path), "--around", "ota,bias"]) == 0
+    assert capsys.readouterr().out == "summary: 3 closed rings (3 loops), 2 devices checked, widest gap none\n"
+
+
+def test_shared_ring_removed_fails(tmp_path, capsys):
+    path = pair(ring=False).save(tmp_path / "test.gds")
+    assert ringcheck.main([str(path)]) == 0
+    assert ringcheck.main([str(path), "--around", "ota,bias"]) == 1
+    assert capsys.readouterr().out.splitlines()[-2] == "no closed p+ ring around bias and ota"
+
+
+def test_shared_ring_with_a_gap_fails(tmp_path):
+    result = around(tmp_path, pair(gap=GAP_MIN))
+    assert result.findings == ["no closed p+ ring around bias and ota"]
+
+
+# The ring's inner edge on the second box passes, 10 nm inside it fails.
+
+@pytest.mark.parametrize("count, right_margin, passed", [(2, 0, True), (2, -10, False), (1, 500, False)])
+def test_ring_around_both_or_one_of_two_instances(tmp_path, count, right_margin, passed):
+    drawing = pair(ring=False)
+    shared_ring(drawing, count, right_margin)
+    result = around(tmp_path, drawing)
+    assert result.passed == passed
+    if not passed:
+        assert result.findings == ["no closed p+ ring around bias and ota"]
+
+
+@pytest.mark.parametrize("order, names", [(["ota", "ota", "bias"], "ota,bias"), (["bias", "ota", "ota"], "bias,ota")])
+def test_message_is_the_same_in_any_order(tmp_path, order, names):
+    drawing = Drawing()
+    for step, name in enumerate(order):
+        place(drawing, name, step * PITCH)
+    result = around(tmp_path, drawing, names)
+    assert result.findings == ["no closed p+ ring around bias, ota and ota"]
+
+
+def test_own_ring_alone_does_not_count(tmp_path):
+    drawing = Drawing()
+    place(drawing, "ota", 0)
+    result = around(tmp_path, drawing, "ota")
+    assert result.closed_rings == 1
+    assert result.findings == ["no closed p+ ring around ota"]
+
+
+@pytest.mark.parametrize("names, message", [("ota,pll", "no instance of pll"), ("ota,,bias", "empty cell name"),
+                                            ("", "empty cell name")])
+def test_absent_or_empty_cell_name_fails(tmp_path, capsys, names, message):
+    path = pair().save(tmp_path / "test.gds")
+    assert ringcheck.main([str(path), "--around", names]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("ringcheck: ") and message in error

@@ -15,6 +15,8 @@ SWITCH_OHMS = 10e3          # every switch's on-resistance in the sign-off figur
 PLATE_UNITS = 1e-3          # parasitic of every plate to vcm, so that no node is left without capacitance
 SETTLED = 15                # least half period over the slowest time constant of a phase
 DECK = Path("bench/notch_filter/noise.sp")
+SCHEMATIC = Path("netlist/notch_filter.spice")
+CELLS = ("ota", "bias")
 SPECTRUM = "noise.txt"
 FIGURE = "output_uvrms"
 
@@ -352,13 +354,35 @@ def read_ota(folder, output):
     return found["gm_s"], read_spectrum(Path(folder) / SPECTRUM)
 
 
+def defines_cells(netlist, cells=CELLS):
+    if not Path(netlist).is_file():
+        raise InputError(f"{netlist}: missing")
+    found = {line.split()[1] for line in Path(netlist).read_text(errors="replace").splitlines()
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    return set(cells) <= found
+
+
+def cells_netlist(netlist, schematic=SCHEMATIC):
+    """The netlist that holds the OTA and the bias: the given one, or the schematic's.
+
+    The filter's extracted netlist is flat, so after extraction the OTA and the bias of the
+    .noise run come from the schematic."""
+    if defines_cells(netlist):
+        return netlist
+    if not defines_cells(schematic):
+        raise InputError(f"neither {netlist} nor {schematic} defines the subcircuits {' and '.join(CELLS)}")
+    print(f"noise: {netlist} defines no {' or '.join(CELLS)} subcircuit; they are taken from {schematic}",
+          file=sys.stderr)
+    return schematic
+
+
 def measure(folder, corner, temperature):
     network, unit_farads, fs_hz = corner_network(corner)
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise InputError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and the cells")
-    gm, spectrum, seconds = run_ota(folder, header, netlist)
+    gm, spectrum, seconds = run_ota(folder, header, cells_netlist(netlist))
     found = figures(network, unit_farads, temperature + KELVIN, fs_hz, spectrum, gm)
     found["ngspice_cpu_s"] = seconds
     return found

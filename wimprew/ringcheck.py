@@ -155,11 +155,16 @@ def smallest_radius(taps, gate, dbu):
 
 # ONE CELL
 
+def taps_of(layout, cell, nwell):
+    tap = region(layout, cell, TAP)
+    return {"p+": coherent((tap & region(layout, cell, PSDM)) - nwell),
+            "n-well": coherent(tap & region(layout, cell, NSDM) & nwell)}
+
+
 def check_cell(layout, cell):
     dbu = layout.dbu
-    nwell, tap = region(layout, cell, NWELL), region(layout, cell, TAP)
-    taps = {"p+": coherent((tap & region(layout, cell, PSDM)) - nwell),
-            "n-well": coherent(tap & region(layout, cell, NSDM) & nwell)}
+    nwell = region(layout, cell, NWELL)
+    taps = taps_of(layout, cell, nwell)
     gates = region(layout, cell, POLY) & region(layout, cell, DIFF)
     kinds = {"nmos": gates.not_interacting(nwell), "pmos": gates.interacting(nwell)}
     if gates.is_empty() and all(found.is_empty() for found in taps.values()):
@@ -200,6 +205,39 @@ def check_cell(layout, cell):
     return rings + list(open_rings.values()), devices
 
 
+# SHARED RING
+
+def around_names(text):
+    names = text.split(",")
+    if not all(name.strip() for name in names):
+        raise InputError(f"empty cell name in --around '{text}'")
+    return [name.strip() for name in names]
+
+
+def named_instances(cell, names):
+    found = [instance for instance in cell.each_inst() if instance.cell.name in names]
+    missing = sorted(set(names) - {instance.cell.name for instance in found})
+    if missing:
+        raise InputError(f"{cell.name}: no instance of {', '.join(missing)}")
+    return found
+
+
+def listing(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def shared_ring(layout, cell, names):
+    """The finding when no single p+ loop of the cell holds every instance of the named cells."""
+    instances = named_instances(cell, names)
+    boxes = db.Region()
+    for instance in instances:
+        boxes.insert(instance.bbox())
+    taps = taps_of(layout, cell, region(layout, cell, NWELL))["p+"]
+    if any((boxes - db.Region(loop)).is_empty() for loop in loops_of(taps).each()):
+        return []
+    return [f"no closed p+ ring around {listing(sorted(instance.cell.name for instance in instances))}"]
+
+
 # CHECK
 
 def findings_of(rings, devices):
@@ -214,14 +252,17 @@ def findings_of(rings, devices):
     return lines
 
 
-def check(path, cells=None):
+def check(path, cells=None, around=None):
     layout = read_layout(path)
     chosen = top_cells(layout, path, cells)
     rings, devices, findings = [], [], []
     for cell in chosen:
         cell_rings, cell_devices = check_cell(layout, cell)
+        lines = findings_of(cell_rings, cell_devices)
+        if around:
+            lines += shared_ring(layout, cell, around)
         prefix = f"{cell.name}: " if len(chosen) > 1 else ""
-        findings += [prefix + line for line in findings_of(cell_rings, cell_devices)]
+        findings += [prefix + line for line in lines]
         rings += cell_rings
         devices += cell_devices
     widths = [width for ring in rings for _, _, width in ring.gaps]
@@ -238,11 +279,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wimprew.ringcheck")
     parser.add_argument("gds", nargs="+", help="layouts to check")
     parser.add_argument("--cell", action="append", help="cell to check, every top cell by default")
+    parser.add_argument("--around", metavar="CELL[,CELL...]",
+                        help="cells whose instances must share one p+ ring in the top cell")
     arguments = parser.parse_args(argv)
     status = 0
     for path in arguments.gds:
         try:
-            result = check(path, arguments.cell)
+            around = None if arguments.around is None else around_names(arguments.around)
+            result = check(path, arguments.cell, around)
         except InputError as error:
             print(f"ringcheck: {error}", file=sys.stderr)
             return 2

@@ -9,9 +9,9 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 | block | state |
 |---|---|
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
-| filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter's cells). The filter is not placed and wired yet (unbuilt:layout) |
+| filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), clear inverter, bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter) |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level) and studies at schematic level (Schematic-level runs of the notch filter). The PSRR, response and supply benches are in signoff and meet psrr_1khz, notch_frequency, attenuation_50hz, passband_5hz, passband_500hz and supply_current on the schematic at every corner, with the 40-sample Monte Carlo at tt. The clear bench's own rows are held by goals, and the faults c1_unit_removed and ki89_phase_swapped are caught. The other benches and the layout are not built, so the configuration ends SIGNOFF OPEN |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 69,171 um2 (Layout of the filter). Every bench runs on the extracted filter at every corner. passband_500hz, supply_current, area, the start-up and the clear rows are met. notch_frequency, attenuation_50hz, psrr_1khz and passband_5hz miss after extraction, mostly through couplings inside the capacitor array, so they and the three faults that their rows carry are pending, and the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
@@ -46,7 +46,7 @@ To print the FGI paper's Table 1 and Table 2 beside our figures, point `PAPER` a
 
 Every command checks its input files before it computes anything. A malformed input (a missing or unknown key, an infinite or NaN number, a name given twice, a corner flagged by the corner check) stops it with a non-zero exit and one line that names the file, the table and the key or corner, and nothing is written. tests/cases/inputs holds one case of each kind.
 
-`make layout` draws the OTA and every cell of the filter under build/layout, and `make ringcheck` runs `python3 -m wimprew.ringcheck` on each of them, which reports every device that no closed guard ring of its kind encloses and the width of the gap that leaves it open. `make picture` renews doc/cap_array.png from the array's GDS.
+`make layout` draws the OTA and every cell of the filter under build/layout and assembles the filter (build/layout/notch_filter.gds). `make ringcheck` runs `python3 -m wimprew.ringcheck` on each cell and on the filter, which reports every device that no closed guard ring of its kind encloses and the width of the gap that leaves it open, and checks that one p+ ring holds the OTAs and the bias. `make picture` renews doc/cap_array.png and doc/notch_filter.png from the GDS.
 
 `make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, every fitted figure of the filter with a second method (direct 50 Hz and 500 Hz tones, the operating point's current) and the PSRR bench's fit with a DFT of a 100-period record, and writes doc/crosscheck_table.rst (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
 
@@ -62,7 +62,7 @@ The schematic-level studies of the filter run outside CI, each into build/<study
 | design/ | sizing inputs and the generated sizing views |
 | xschem/ | schematics and symbols, all generated by `wimprew size` |
 | bench/ | ngspice testbenches: bench/ota, bench/cells and bench/notch_filter hold the sign-off benches of each cell, bench/studies the decks of the studies (vcvs: ideal switches and VCVS op-amps, for the z-model only; charge: our switches with a one-pole op-amp model; cells: bias and clock generator; the direct tones) |
-| layout/ | Magic device generation (ota_devices.tcl, cell_devices.tcl, mim_devices.tcl), the shared drawing helpers (draw.py), the cell scripts (ota.py, cells.py, clockgen.py, cap_array.py) and the array's picture (picture.py) |
+| layout/ | Magic device generation (ota_devices.tcl, cell_devices.tcl, mim_devices.tcl), the shared drawing helpers (draw.py), the cell scripts (ota.py, cells.py, clockgen.py, cap_array.py), the filter's assembly (assemble.py) and the pictures (picture.py, floorplan.py) |
 | signoff/ | configurations, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | pytest; tests/cases holds the project's own test inputs, tests/faults the planted faults |
