@@ -8,7 +8,7 @@ from wimprew import InputError                          # noqa: E402
 from wimprew.caparray import logical_lines              # noqa: E402
 
 from draw import (GRID, HVI, HVI_OVER_CELL, MET1, MET2, MET3, PAD, PSDM, RING_WIDTH, TRACK, TRACK_PITCH, VIA2,
-                  Canvas, ring)
+                  Canvas, ring, write_gds)
 
 MET4 = (71, 20)
 VIA3 = (70, 44)
@@ -410,10 +410,7 @@ def build(folder, netlist):
 
 def main(folder, netlist, output):
     layout, top = build(folder, netlist)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
-    extent = top.dbbox()
-    print(f"{output}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+    write_gds(layout, top, output)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import klayout.db as db
 
 from draw import (DIFF, HVI, HVI_OVER_CELL, HVNTM, MET1, MET3, NSDM, NWELL, NWELL_OVER_TAP, NWELL_TO_PTAP,
                   POLY, PSDM, RING_WIDTH, ROW_TO_RING, TRACK, TRACK_PITCH, Canvas, Channel, Device, Row, Slot,
-                  device_name, label_ports, ring, snap)
+                  device_name, label_ports, ring, snap, write_gds)
 
 RESISTOR_BODY = (66, 13)
 RESISTOR_GAP = 2000          # from a resistor's implants to the next device body
@@ -242,11 +242,7 @@ def main(view_path, device_folder, output_folder, *names):
         if name not in view:
             raise SystemExit(f"{view_path}: no cell {name}")
         layout, top = build(name, view[name], device_folder)
-        output = Path(output_folder) / f"{name}.gds"
-        output.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(output))
-        extent = top.dbbox()
-        print(f"{output}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+        write_gds(layout, top, Path(output_folder) / f"{name}.gds")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import klayout.db as db
 from cells import implants, load_devices, unique
 from draw import (CONTACT, CONTACT_PITCH, HVI, HVI_OVER_CELL, MCON, MET1, MET3, NSDM, NWELL,
                   NWELL_OVER_TAP, PAD, PSDM, RING_WIDTH, TIE_OVERLAP, TRACK, Canvas, Channel, Row, Slot, bar,
-                  device_name, label_ports, ring, snap, wire_row)
+                  device_name, label_ports, ring, snap, wire_row, write_gds)
 
 NWELL_TO_NDIFF = 1000        # from an n row's outline to the n-well edge
 NWELL_TO_PTAP = 500          # diff/tap.20 wants 0.76 um from the well's n tap to the p ring
@@ -269,10 +269,7 @@ def build(name, cell, folder):
 def main(view_path, device_folder, output):
     view = json.loads(Path(view_path).read_text())["cells"]
     layout, top = build("clockgen", view["clockgen"], device_folder)
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
-    extent = top.dbbox()
-    print(f"{output}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+    write_gds(layout, top, output)
 
 
 if __name__ == "__main__":

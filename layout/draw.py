@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 
 # LAYERS
@@ -324,3 +326,13 @@ def label_ports(canvas, cell_name, ports, channels, places):
         if port not in places:
             raise ValueError(f"{cell_name}: port {port} has no wire to carry its label")
         canvas.label(places[port][0], port, *places[port][1:])
+
+
+# OUTPUT
+
+def write_gds(layout, top, output):
+    """Write the layout and print its size."""
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    extent = top.dbbox()
+    print(f"{output}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")

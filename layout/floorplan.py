@@ -6,6 +6,7 @@ import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from wimprew import InputError                          # noqa: E402
+from wimprew.ringcheck import read_layout               # noqa: E402
 
 TOP = "notch_filter"
 TAP = (65, 44)
@@ -40,14 +41,7 @@ WIRES = [
 
 
 def read(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise InputError(f"{gds}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise InputError(f"{gds}: not a readable GDS ({error})") from None
+    layout = read_layout(gds)
     top = layout.cell(TOP)
     if top is None:
         raise InputError(f"{gds}: no cell {TOP}")

@@ -7,7 +7,7 @@ import klayout.db as db
 from draw import (HVI, HVI_OVER_CELL, MET1, MET3, NSDM, HVNTM, NWELL, NWELL_OVER_TAP,
                   NWELL_SPACING, NWELL_TO_PTAP, PSDM, RING_WIDTH, ROW_TO_RING, TRACK, TRUNK_OFFSET, Canvas,
                   Channel, Device, Row, Slot, bar, centroid, device_name, label_ports, ring, snap, tie_dummies,
-                  wire_row)
+                  wire_row, write_gds)
 
 
 def main(design_path, device_folder, output):
@@ -139,10 +139,7 @@ def main(design_path, device_folder, output):
                 {vss: (MET1, 0, RING_WIDTH // 2), vdda: (MET1, 0, source_top - RING_WIDTH // 2)})
 
     # GDS
-    Path(output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(output)
-    extent = top.dbbox()
-    print(f"{output}: {extent.width():.2f} x {extent.height():.2f} um, {extent.area():.0f} um2")
+    write_gds(layout, top, output)
 
 
 if __name__ == "__main__":
