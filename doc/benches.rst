@@ -851,7 +851,7 @@ With both tails off the OTAs' outputs float, and the filter becomes a passive ne
 Bench budget
 ------------
 
-CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``time`` on ``signoff sim signoff/notch_filter.toml BENCH --schematic`` alone on the two cores. The clock generator's bench is timed on its extracted cell with ``signoff sim signoff/cells.toml clockgen``.
+CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``time`` on ``signoff sim signoff/notch_filter.toml BENCH --schematic`` alone on the two cores. The clock generator's bench is timed on its extracted cell with ``signoff sim signoff/cells.toml clockgen``. The layout checks of the filter are the seconds that signoff gave for each in the .ci/run of commit b775423 under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -910,13 +910,33 @@ CPU seconds of each sign-off bench under ``taskset -c 0,1``, measured with ``tim
      - 5.2
      - 26
      - 15
+   * - DRC of the filter, KLayout and Magic
+     - 1
+     - one run of each deck
+     -
+     -
+     - 16
+   * - LVS of the filter
+     - 1
+     - one extraction and netgen
+     -
+     -
+     - 4
+   * - extraction of the filter
+     - 1
+     - one Magic run
+     -
+     -
+     - 3
 
 The psrr bench costs 1.25 CPU s a period, within its target of 2 x 30 s a corner. The response deck costs 41.4 CPU s at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` alone on one core), within its target of 50 s for both runs, and its 45 runs take about 2,100 CPU s against the 2,250 of the architecture's table without the fault runs, which are not built yet. The response total and wall time are the filter's sign-off less its psrr runs. A whole ``.ci/run`` on a fresh clone of commit 5111c55 under ``taskset -c 0,1`` took 1,205 s (2,348 CPU s), of which the filter's sign-off took 1,157 s. With the supply and clear benches and the two fault runs, commit e970f69 took 1,467 s (2,834 CPU s), of which the filter's sign-off took 1,402 s (1,141 s of benches and 261 s of faults), against the 45 minutes allowed. Over the whole run the two cores were busy 1.93 of the time, so the filter's own run keeps both cores nearly full. The tests take 40 s, 26 s of them the clear fault's copy. The 100-period records of ``make psrr-study`` cost 220 CPU s a corner (five runs beside each other on eight cores).
 
 The whole ``.ci/run`` on a fresh clone of commit 5506817 under ``taskset -c 0,1`` passed in 2,809 s, over the 45 minutes (2,700 s) that the two-core budget allows and within the limit of 60: install 10 s, size 7, netlist 1, benches 5, layout 3, ringcheck 1, tests 68, the OTA's sign-off 15, the cells' 25, the filter's 2,674 (2,069 s of benches and 604 s of faults) and the brown-out monitor's 0. A sign-off of the filter on four of the machine's other cores ran beside it for part of the time. The benches of issues 13 and 14 (ripple 531 CPU s, startup 335) and the fault runs (604 s) are the growth since commit e970f69.
 
-With the layout in the configuration every bench runs on the extracted filter, which Magic gives with 667 capacitors and the diffusion areas of every transistor. One run at tt of each bench with ``signoff sim signoff/notch_filter.toml BENCH --corner tt --samples 0``, with and without ``--schematic``, each alone on one core while other runs used the machine's other cores, took (CPU s, extracted against schematic): response 81.9 against 66.8, psrr 61.5 against 51.0, startup 48.0 against 40.8, clear 34.2 against 19.6 and supply 9.8 against 5.3. Each extracted figure includes about 4 s of extraction, which the sign-off does once. A period therefore costs about 1.2 times the schematic's. The ripple run took 478 CPU s extracted. These schematic figures are higher than those of the table, which were measured on another machine. DRC of the filter takes 11 s, LVS 3 s and the extraction 3 s.
+With the layout in the configuration every bench runs on the extracted filter, which Magic gives with 667 capacitors and the diffusion areas of every transistor. One run at tt of each bench with ``signoff sim signoff/notch_filter.toml BENCH --corner tt --samples 0``, with and without ``--schematic``, each alone on one core while other runs used the machine's other cores, took (CPU s, extracted against schematic): response 81.9 against 66.8, psrr 61.5 against 51.0, startup 48.0 against 40.8, clear 34.2 against 19.6 and supply 9.8 against 5.3. Each extracted figure includes about 4 s of extraction, which the sign-off does once. A period therefore costs about 1.2 times the schematic's. The ripple run took 478 CPU s extracted. These schematic figures are higher than those of the table, which were measured on another machine. On six free cores DRC of the filter took 11 s, LVS 3 s and the extraction 3 s.
 
 The whole ``.ci/run`` on a fresh clone of commit b94d98e (schematic benches) under ``taskset -c 0,1`` passed in 2,393 s: install 7 s, size 6, netlist 1, benches 4, layout 3, ringcheck 0, tests 54, the OTA's sign-off 12, the cells' 24, the filter's 2,280 (1,769 s of benches and 511 s of faults) and the brown-out monitor's 1. The filter's sign-off on the extracted netlist took 1,495 s on six cores (1,084 s of benches and 411 s of faults), while that .ci/run used the other two.
+
+With every bench on the extracted filter, the whole ``.ci/run`` on a fresh clone of commit b775423 under ``taskset -c 0,1`` passed in 3,379 s: install 6 s, size 5, netlist 1, benches 3, layout 3, ringcheck 1, tests 59, the OTA's sign-off 16, the cells' 28, the filter's 3,255 (2,560 s of benches and 694 s of faults) and the brown-out monitor's 1. This is 11 minutes over the 45 minutes that the two-core budget allows, and within the limit of 60. The benches grew by 791 s, about what a period's 1.2 times the schematic's cost and the response bench's 45 runs give. The faults grew by 183 s, because c1_unit_removed, ki89_phase_swapped and ota_bias_to_vdda still simulate their rows at every corner (about 7 minutes, beside each other) before signoff reports that those rows miss without them. The cost of a period on the extracted filter is where the time has to come back from: at tt the extracted response deck has 837 equations against the schematic's 777, about the same number of timepoints (6,371 against 6,230 over 4.5 periods), and 19 % more load time and 62 % more factor time per timepoint. Neither ``.save`` of only the probed nodes (72.2 against 72.0 CPU s) nor KLU in place of the sparse solver (78.0 s) made a run cheaper.
 
 The order of the benches in signoff/notch_filter.toml does not set the order of the runs. A .ci/run of commit 3efc888, which listed the benches longest run first, was stopped after 13 minutes. Its run folders, by time of creation, show the response runs at the five corners first, then the psrr, supply and startup runs, and then the 40 Monte Carlo samples of the response bench at tt, two at a time. This follows the order of the specification's rows (the locked rows first) and not that of the benches, so the reorder was reverted. Where the ripple run falls in that order was not seen before the run was stopped. The fault runs take one run at a time, and no key of the configuration sets that.
