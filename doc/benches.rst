@@ -937,6 +937,6 @@ With the layout in the configuration every bench runs on the extracted filter, w
 
 The whole ``.ci/run`` on a fresh clone of commit b94d98e (schematic benches) under ``taskset -c 0,1`` passed in 2,393 s: install 7 s, size 6, netlist 1, benches 4, layout 3, ringcheck 0, tests 54, the OTA's sign-off 12, the cells' 24, the filter's 2,280 (1,769 s of benches and 511 s of faults) and the brown-out monitor's 1. The filter's sign-off on the extracted netlist took 1,495 s on six cores (1,084 s of benches and 411 s of faults), while that .ci/run used the other two.
 
-With every bench on the extracted filter, the whole ``.ci/run`` on a fresh clone of commit b775423 under ``taskset -c 0,1`` passed in 3,379 s: install 6 s, size 5, netlist 1, benches 3, layout 3, ringcheck 1, tests 59, the OTA's sign-off 16, the cells' 28, the filter's 3,255 (2,560 s of benches and 694 s of faults) and the brown-out monitor's 1. This is 11 minutes over the 45 minutes that the two-core budget allows, and within the limit of 60. The benches grew by 791 s, about what a period's 1.2 times the schematic's cost and the response bench's 45 runs give. The faults grew by 183 s, because c1_unit_removed, ki89_phase_swapped and ota_bias_to_vdda still simulate their rows at every corner (about 7 minutes, beside each other) before signoff reports that those rows miss without them. The cost of a period on the extracted filter is where the time has to come back from: at tt the extracted response deck has 837 equations against the schematic's 777, about the same number of timepoints (6,371 against 6,230 over 4.5 periods), and 19 % more load time and 62 % more factor time per timepoint. Neither ``.save`` of only the probed nodes (72.2 against 72.0 CPU s) nor KLU in place of the sparse solver (78.0 s) made a run cheaper.
+With every bench on the extracted filter, the whole ``.ci/run`` on a fresh clone of commit b775423 under ``taskset -c 0,1`` passed in 3,379 s: install 6 s, size 5, netlist 1, benches 3, layout 3, ringcheck 1, tests 59, the OTA's sign-off 16, the cells' 28, the filter's 3,255 (2,560 s of benches and 694 s of faults) and the brown-out monitor's 1. This is 11 minutes over the 45 minutes that the two-core budget allows, and within the limit of 60. The benches grew by 791 s, more than the 350 s or so that a period's 1.2 times the schematic's cost would give. Short runs on the machine's other cores (tests, layout builds and two response decks) went on beside it for part of the time, and the rest of the growth was not traced. The faults grew by 183 s, because c1_unit_removed, ki89_phase_swapped and ota_bias_to_vdda still simulate their rows at every corner (about 7 minutes, beside each other) before signoff reports that those rows miss without them. The cost of a period on the extracted filter is where the time has to come back from: at tt the extracted response deck has 837 equations against the schematic's 777, about the same number of timepoints (6,371 against 6,230 over 4.5 periods), and 19 % more load time and 62 % more factor time per timepoint. Neither ``.save`` of only the probed nodes (72.2 against 72.0 CPU s) nor KLU in place of the sparse solver (78.0 s) made a run cheaper.
 
 The order of the benches in signoff/notch_filter.toml does not set the order of the runs. A .ci/run of commit 3efc888, which listed the benches longest run first, was stopped after 13 minutes. Its run folders, by time of creation, show the response runs at the five corners first, then the psrr, supply and startup runs, and then the 40 Monte Carlo samples of the response bench at tt, two at a time. This follows the order of the specification's rows (the locked rows first) and not that of the benches, so the reorder was reverted. Where the ripple run falls in that order was not seen before the run was stopped. The fault runs take one run at a time, and no key of the configuration sets that.
