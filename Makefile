@@ -5,7 +5,7 @@ XSCHEM_NETLIST := set lvs_netlist 1; set top_subckt 1
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl '$(XSCHEM_NETLIST); set undo_type memory'
 CONFIGS := signoff/ota.toml signoff/cells.toml signoff/notch_filter.toml signoff/brownout.toml
 
-.PHONY: all size renew gain prewarp vcvs netlist benches layout ringcheck picture signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
+.PHONY: all size renew gain extract summing wiringcheck prewarp vcvs netlist benches layout ringcheck picture signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
 
 all: size netlist benches layout ringcheck signoff
 
@@ -21,6 +21,23 @@ renew:
 # A0 per corner from the extracted ota bench, read by the prewarp
 gain:
 	$(PYTHON) -m wimprew.cli gain build/signoff/ota/spec/ota --out design/ota_gain.json
+
+# Summing-node capacitance of each integrator from the extracted filter, less the OTA cell's own
+# wiring, which the prewarp folds in as a grounded input (design/summing_node.json); then make renew.
+# wiringcheck holds the notch shift of all the wiring, against the prewarp's model of it, to the
+# wiring-coupling line of the notch budget.
+COUPLINGS = $(PYTHON) -m wimprew.couplings build/signoff/notch_filter/netlists/notch_filter.spice \
+	build/signoff/ota/netlists/ota.spice
+
+extract: layout
+	signoff run signoff/ota.toml --only pex
+	signoff run signoff/notch_filter.toml --only pex
+
+summing: extract
+	$(COUPLINGS) --out design/summing_node.json
+
+wiringcheck: extract
+	$(COUPLINGS) --check
 
 # PREWARP AND Z-MODEL; PAPER=<copied text of the FGI paper> prints its tables beside ours
 prewarp:
@@ -158,8 +175,8 @@ characterise: netlist benches
 	mkdir -p build/characterise
 	cp build/signoff/notch_filter.sim.response/spec/table.md build/signoff/notch_filter.sim.response/spec/values.csv build/characterise/
 
-mc: netlist benches
-	signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples $(SEEDS)
+mc: netlist benches layout
+	signoff sim signoff/notch_filter.toml response --corner tt --samples $(SEEDS)
 
 simulator-error: netlist benches
 	$(PYTHON) -m wimprew.response --simulator-error
@@ -206,12 +223,16 @@ noise-trnoise:
 	$(PYTHON) -m wimprew.noise --trnoise build/studies/noise
 
 # CROSSINGS, outside CI: the start-up bench with 10 ms ramps, each rail first, at every corner, and
-# the worst run of each figure against the specification's limits.
+# the worst run of each figure against the specification's limits; then the response bench on the
+# extracted filter at every combination of process, supply, temperature and passive corner
+# (signoff/crossings.toml, written by python3 -m wimprew.crossings).
 STARTUP_SIM := build/signoff/notch_filter.sim.startup/spec/startup
 
-crossings: netlist benches
+crossings: netlist benches layout
 	signoff sim signoff/notch_filter.toml startup --schematic --at ramp=0.01 --at vddd_first=0,1
 	$(PYTHON) -m wimprew.startup --worst $(STARTUP_SIM)/*_ramp_0.01*
+	$(PYTHON) -m wimprew.crossings | cmp - signoff/crossings.toml
+	signoff sim signoff/crossings.toml response --samples 0
 
 clean:
 	rm -rf build netlist

@@ -794,6 +794,118 @@ The stretch row output_noise is the rms of vout at the end of phase 1, integrate
 
 These come from ``signoff sim signoff/notch_filter.toml noise --schematic`` on the tree of the commit that brings this table (13.3 CPU s for the five corners). ``python3 -m wimprew.noise --worst FOLDERS`` prints every corner and the greatest, here ff_hot. The OTA's own white noise dominates: at 1 uA of bias its gm is only about 12 uS, so its input-referred density is about 77 nV/rtHz, and the slowest closed-loop mode (887 ns at tt) samples it over about 0.2 MHz. The kT/C share alone is 58 to 86 uV, below the 115 uV that the first estimate gave. It moves little with the switch resistance while R C stays well below the OTA's time constant (69.7 and 77.3 uV at tt with 3 and 30 kohm). The bench does not model the hold of the response bench (100 ohm and 1 nF), which filters the sampled value a little, nor a second pole of the OTA. A corner costs about 2.6 CPU s, most of it in Python and 0.4 to 0.6 s in ngspice.
 
+The filter after extraction
+---------------------------
+
+The specification binds after extraction. ``signoff run signoff/notch_filter.toml`` on the tree of the commit that brings this table (on six of the machine's cores, outside .ci/run) judged every row on the extracted filter at the five corners, 16 of 16 spec items met, the benches taking 1,102 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - sf_cold
+     - Least margin
+     - Our own target
+   * - notch_frequency (Hz)
+     - 49.5 to 50.5
+     - 49.9948
+     - 50.0257
+     - 49.9684
+     - 50.0214
+     - 49.9678
+     - 0.4678 at sf_cold
+     - within 0.1 % (49.95 to 50.05): met
+   * - attenuation_50hz (dB)
+     - at least 40
+     - 62.08
+     - 57.91
+     - 56.26
+     - 59.44
+     - 56.44
+     - 16.26 at ff_hot
+     - at least 55: met
+   * - psrr_1khz (dB)
+     - at least 40
+     - 56.18
+     - 49.77
+     - 47.29
+     - 55.24
+     - 53.81
+     - 7.29 at ff_hot
+     - at least 60: missed at every corner
+   * - passband_5hz (dB)
+     - -0.5 to 0.5
+     - +0.0207
+     - +0.0184
+     - +0.0252
+     - +0.0174
+     - +0.0239
+     - 0.4748 at ff_hot
+     -
+   * - passband_500hz (dB)
+     - -0.5 to 0.5
+     - +0.0216
+     - +0.0244
+     - +0.0165
+     - +0.0252
+     - +0.0166
+     - 0.4748 at fs_hot
+     -
+   * - supply_current (uA)
+     - at most 100
+     - 8.65
+     - 5.34
+     - 12.69
+     - 9.31
+     - 8.32
+     - 87.31 at ff_hot
+     - at most 20: met
+   * - startup_bias
+     - 0.9 to 1.1
+     - 0.99999
+     - 1.00001
+     - 1.00001
+     - 0.99999
+     - 1.00001
+     - 0.09999 at tt
+     -
+   * - startup_output (mV)
+     - at most 20
+     - 2.27
+     - 1.72
+     - 2.18
+     - 2.08
+     - 2.84
+     - 17.16 at sf_cold
+     -
+   * - clear_v1 (mV)
+     - at most 20 (our own row)
+     - 12.87
+     - 9.50
+     - 13.63
+     - 12.67
+     - 16.48
+     - 3.52 at sf_cold
+     -
+   * - clear_vout (mV)
+     - at most 20 (our own row)
+     - 1.38
+     - 1.02
+     - 1.29
+     - 1.31
+     - 2.10
+     - 17.90 at sf_cold
+     -
+
+The area is 68,597 um2 (326.94 x 209.81 um) against the specification's 100,000 um2, 8,597 um2 over our own target of 60,000 um2 ("Layout of the filter", The filter). The project's own start-up rows for the other ramps and rail orders hold the same limits with room to spare: the bias within 3e-5 of its operating point and the output 1.69 to 3.36 mV from vcm (worst with 1 ms ramps, vddd first, at sf_cold). The stretch rows print 3 sigma of 0.0504 Hz (0.10 %) over the 40 mismatch samples at tt, which signoff reads as the mean less and plus 3 sigma (49.9495 to 50.0504 Hz) against the locked maximum of 0.25 Hz and so marks missed; output noise of 154.8 to 230.4 uV; and 24.67 dB of 1 MHz square-ripple rejection at tt.
+
+The notch is within 0.065 % of 50 Hz at every corner, inside the budget's 0.42 % and our own 0.1 %. That follows from three changes of the layout and the prewarp, each in "Layout of the filter": the capacitor array's lanes ordered by kind (Capacitor array), the summing-node capacitance of the extraction folded into the prewarp (Couplings after extraction), and the clear switches and gate lines rearranged (Supply rejection after extraction). Before them (commit b775423) the extracted filter missed notch_frequency (51.90 to 52.38 Hz), attenuation_50hz (20.1 to 22.1 dB), psrr_1khz (39.5 dB at ff_hot) and passband_5hz (+0.71 to +0.90 dB). psrr_1khz meets the specification by 7.3 dB at ff_hot and misses our own 60 dB at every corner; the worst corners are the two at 3.0 V. The schematic, which lacks the wiring that the prewarp now folds in, puts the notch at 50.101 Hz with 47.3 dB at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0``, this tree).
+
 Faults of the filter
 --------------------
 

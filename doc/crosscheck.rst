@@ -49,6 +49,29 @@ The sign-off figure comes from the 12-period records of bench/notch_filter/psrr.
 
 The figures come from ``make psrr-study`` on the schematic netlist of the commit that brings this note. The DFT reads the signal gain about 1 % high (1.0117 at tt against the fit's 1.0015), which we put down to the free response of the poles near 50 Hz leaking into its 1 kHz bin, while its supply gains agree with the 100-period fit within 0.5 % at every corner. Each difference in the table is the short record's own error ("Schematic-level runs of the notch filter", Record length) plus that 1 % of signal gain. The sense is fixed by the tests, which swap the signal and supply records and see the figure change sign.
 
+Wiring of the extracted filter
+------------------------------
+
+``python3 -m wimprew.couplings`` (``make summing``, ``make wiringcheck``) predicts what the extracted filter's wiring does to the notch from the z-model alone ("Layout of the filter", Couplings after extraction). Its second method is the response bench on the same extracted filter. The strongest case is the layout of commit b775423, whose capacitor array ran hp1 beside a6 (20.4 fF, a C6 of 10 % more in phase 1) and hp2 beside v1, vin and vout. A work tree of that commit, built and extracted with ``signoff run ... --only pex`` and read by the script of the tree of the commit that brings this note, gives at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - z-model with the extracted wiring
+     - Response bench on the extracted filter
+   * - commit b775423
+     - 52.1217 Hz, 21.1 dB at 50 Hz
+     - 52.1207 Hz, 21.13 dB (the .ci/run of commit 5e88177, which has the same design)
+   * - lanes ordered by kind, before the fold
+     - 49.9643 Hz
+     - 49.9580 Hz
+   * - this tree
+     - 50.0015 Hz, 58.5 dB
+     - 49.9948 Hz, 62.1 dB (``signoff sim signoff/notch_filter.toml response --corner tt --samples 0``)
+
+The model follows a shift of +4.25 % to 0.002 % and lies 0.013 % above the bench in the two later layouts, about the short record's own scatter (0.05 % line of the budget). A sign or factor-of-2 error in the mapping of a net to its phase nodes would show at the first row; the unit tests also hold each capacitor's plate pair against the same capacitor made larger in the biquad.
+
 Output noise
 ------------
 

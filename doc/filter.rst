@@ -41,7 +41,7 @@ Pins
 Capacitors
 ----------
 
-The prewarp runs at the OTA's A0 and its input and gate-drain capacitances at tt, all from the gain table design/ota_gain.json, and gives the prewarped C1 and C2 ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
+The prewarp runs at the OTA's A0 and its input and gate-drain capacitances at tt, all from the gain table design/ota_gain.json, and gives the prewarped C1 and C2 ("Z-model and the FGI integrators", Prewarp at the OTA's gain and capacitances). It also takes each integrator's summing-node capacitance from the extracted filter as a grounded input on its summing node (design/summing_node.json, written by ``make summing``; "Layout of the filter", Couplings after extraction): 0.7777 units for the first integrator and 1.6859 for the second. With them C1 went from 25.99642 to 25.96112 units (-0.136 %) and C2 from 26.04617 to 26.04211 (-0.016 %), which put the plan's z-model notch without the wiring at 50.0304 Hz and with the extracted wiring at 50.0015 Hz, where the plan before gave 49.9966 and 49.9643 Hz. The response bench at tt on the extracted filter moved from 49.9580 to 49.9870 Hz with the fold alone, and gives 49.9948 Hz with the layout changes of "Supply rejection after extraction" as well. ``wimprew.capplan`` turns the values into 10 um x 10 um units of cap_mim_m3_1 plus one odd piece each. The plan (design/plan.json) is generated and committed, and the schematic writer reads it.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,7 @@ The prewarp runs at the OTA's A0 and its input and gate-drain capacitances at tt
      - Plates (top, bottom)
    * - C1
      - prewarped
-     - 25 units and 9.965 um
+     - 25 units and 9.605 um
      - s1, v1
    * - Ch1
      - 1
@@ -65,7 +65,7 @@ The prewarp runs at the OTA's A0 and its input and gate-drain capacitances at tt
      - summing side, driven side
    * - C2, Ch2
      - prewarped
-     - 25 units and 10.470 um each
+     - 25 units and 10.430 um each
      - s2, vout and x2, hp2
    * - C3
      - 1
@@ -87,7 +87,7 @@ Switches and clear
 
 Transmission gates on the signal side use a 2/0.5 um NMOS and a 4/0.5 um PMOS. Switches whose node sits at vcm or at a summing node are single NMOS devices of 1/0.5 um. Where such a switch is the first to open on an input capacitor whose other plate is still driven through a gate, it is a 0.42/0.5 um device (cell ``nsum``): C6, C5, C4 and C3 on their summing side, and C3 on its vcm side in phase 2. Its channel charge divides through the input capacitor and that gate, whose resistance follows the signal, and at 1/0.5 um this moved the effective C3 and C6 past the charge-injection line of the budget ("Schematic-level runs of the notch filter", Charge injection). Both integrators integrate in phase 1 and hold in phase 2. Every switch on the summing-node side of a capacitor, and every switch that ties that side to vcm, runs on an early phase (p1e, p2e), so it opens before the signal-side switch and the channel charge of the latter cannot reach the integrator. The signal-side switches run on the late phases (p1, p2) and their complements.
 
-clr closes a transmission gate across C1 and across C2, an NMOS across each holding capacitor, and an NMOS from each summing node to vcm. The clock keeps running during a clear. An inverter on vddd makes the complement of clr.
+clr closes an NMOS across C1 and across C2, an NMOS across each holding capacitor, and an NMOS from each summing node to vcm. The clock keeps running during a clear. Every clear switch has a side on a summing node, which clr holds at vcm, so none needs a PMOS. The switches across C1 and C2 were transmission gates with an inverter for the complement of clr until the filter's extraction showed the PMOS drain on the summing node, in its n-well on vddd, among the paths of vddd into the summing nodes ("Layout of the filter", Supply rejection after extraction).
 
 Clock generator
 ---------------

@@ -24,6 +24,7 @@ MET2_SPACING = 140
 MET3_SPACING = 300
 STACK_PAD = 500             # met3 of a via2 and via3 stack, 0.25 um2
 LINE_MARGIN = 1000          # from a cell's outline to the nearest line of a channel
+ARRAY_MARGIN = 1500         # from the gate lines to the array, whose MiM wants 1.34 um to other met3
 ESCAPE_SPACING = 800        # between two escapes that share a stretch of channel
 SEARCH_STEP = 100
 SEARCH_LIMIT = 8000
@@ -33,18 +34,27 @@ STRAP_OFFSET = 1500         # vss straps beyond the ends of the channel
 # Left to right. The clock lines sit farthest from the array and the OTAs. A vss line separates
 # the nets that swing from those that hold charge near vcm (summing nodes, OTA inputs, top plates
 # of the small capacitors and the holding plates).
-CHANNEL = ["clk", "p1", "p1n", "p2", "p2n", "p1e", "p2e", "clr", "clrn", "vddd", "vss",
+CHANNEL = ["clk", "p1", "p1n", "p2", "p2n", "p1e", "p2e", "clr", "vddd", "vss",
            "vin", "a3", "a4", "a5", "a6", "v1", "vout", "vss", "vcm", "vss",
            "b3", "b4", "b5", "b6", "vss", "hp1", "vss", "hp2", "vss",
            "s1", "vss", "x1", "vss", "s2", "vss", "x2", "vss"]
+# Gate lines of the switches beside the array, between them and the array, so that no gate wire
+# crosses a line that holds charge; joined to the channel's lines below the array. A gate at its
+# high level carries vddd, so each crossing coupled vddd into a summing node (Layout of the filter,
+# "Supply rejection after extraction").
+GATE_ORDER = ["p1e", "p2e", "clr"]       # first, in this order; any other gate net after them
+GATE_PINS = ("on",)
+JUMPER_PITCH = 1000         # the met4 jumpers from the channel to the gate lines, below the array
 LOCAL = ["ib1", "ib2", "vdda", "vss"]
 PORTS = ["vdda", "vddd", "vss", "vin", "vout", "vcm", "clk", "clr", "v1"]
 
 # Switches beside the array, top to bottom, and the column on the far side of the channel,
 # bottom to top above the clock generator. Their nets come from the filter's netlist.
-NEAR = ["xs1x1", "xh1s", "xc6s", "xc5s", "xk1s", "xk1h", "xh1c", "xc6b", "xc5b", "xc6cm", "xc5cm",
-        "xs2x2", "xh2s", "xc3s", "xc4s", "xk2s", "xk2h", "xh2c", "xc3b", "xc4b", "xc3cm", "xc4cm"]
-FAR = ["xclr", "xc6in", "xc5in", "xc3in", "xc4in", "xk1c", "xk2c"]
+# The switches with a side on a quiet net stand beside the array; those between a bottom plate and
+# its input or vcm stand on the far side.
+NEAR = ["xs1x1", "xh1s", "xc6s", "xc5s", "xk1s", "xk1c", "xk1h", "xh1c", "xc6b", "xc5b",
+        "xs2x2", "xh2s", "xc3s", "xc4s", "xk2s", "xk2c", "xk2h", "xh2c", "xc3b", "xc4b"]
+FAR = ["xc6cm", "xc5cm", "xc3cm", "xc4cm", "xc6in", "xc5in", "xc3in", "xc4in"]
 
 
 # NETLIST
@@ -296,7 +306,7 @@ def build(folder, netlist):
     top = layout.create_cell("notch_filter")
     canvas = Canvas(layout, top)
     blocks = {name: Block(layout, Path(folder) / f"{name}.gds")
-              for name in ("ota", "bias", "nsw", "nsum", "tg", "inv", "clockgen", "cap_array")}
+              for name in ("ota", "bias", "nsw", "nsum", "tg", "clockgen", "cap_array")}
     cells = instances(netlist)
     users = {}
     for cell, nets in cells.values():
@@ -316,7 +326,10 @@ def build(folder, netlist):
     near_width = max(blocks[cells[name][0]].width for name in NEAR)
     channel_right = 0
     near_left = channel_right + LINE_MARGIN
-    array_left = near_left + near_width + LINE_MARGIN
+    gate_nets = {cells[name][1][pin] for name in NEAR for pin in GATE_PINS if pin in cells[name][1]}
+    gate_nets = [net for net in GATE_ORDER if net in gate_nets] + sorted(gate_nets - set(GATE_ORDER))
+    gates = Lines(["vss"] + gate_nets, near_left + near_width + LINE_MARGIN)
+    array_left = gates.right + ARRAY_MARGIN
     array = Placed(top, array_block, array_left, 0, "array")
     lines = Lines(CHANNEL, channel_right - LINE_MARGIN - len(CHANNEL) * TRACK_PITCH + TRACK_PITCH - TRACK)
     channel_left = lines.x[0] - TRACK // 2
@@ -330,19 +343,23 @@ def build(folder, netlist):
         escapes.append(Escape(pin, end.y, x - TRACK // 2, end.x, MET4))
         lines.land(pin, +1, end.y)
 
-    y = array.box.top
+    # The column stands on the array's bottom edge and reaches its top edge or above it.
+    column_height = sum(blocks[cells[name][0]].height for name in NEAR)
+    y = column_top = max(array.box.top, array.box.bottom + column_height)
     for name in NEAR:
         block = blocks[cells[name][0]]
         y -= block.height
         placed = Placed(top, block, near_left + (near_width - block.width) // 2, y, name)
-        connect(canvas, lines, escapes, placed, *pins_of(name), -1)
-    if y < array.box.bottom:
-        raise ValueError("the switches beside the array are taller than the array")
+        pins, nets = pins_of(name)
+        sides = [+1 if pin in GATE_PINS else -1 for pin in pins]
+        for side in (-1, +1):
+            chosen = [(pin, net) for pin, net, pin_side in zip(pins, nets, sides) if pin_side == side]
+            connect(canvas, lines if side < 0 else gates, escapes, placed, *map(list, zip(*chosen)), side)
 
     # OTAS AND BIAS IN ONE GUARD RING
     ota, bias = blocks["ota"], blocks["bias"]
     ring_left = channel_right + LINE_MARGIN
-    ring_bottom = array.box.top + HVI_SPACING + 2 * HVI_OVER_CELL
+    ring_bottom = column_top + HVI_SPACING + 2 * HVI_OVER_CELL
     inner_left = ring_left + RING_WIDTH + BLOCK_MARGIN
     inner_bottom = ring_bottom + RING_WIDTH + BLOCK_MARGIN
     # Side by side, so that the block is one OTA high; the wires of the far OTA cross the near
@@ -393,10 +410,22 @@ def build(folder, netlist):
     # LINES, STRAPS AND PORTS
     low = array.box.bottom - STRAP_OFFSET
     high = max(block_top, y) + STRAP_OFFSET
+    for index, net in enumerate(gate_nets):
+        jumper = low - (index + 1) * JUMPER_PITCH
+        left, right = lines.at(net, +1), gates.at(net, -1)
+        canvas.box(MET4, left - TRACK // 2, jumper - TRACK // 2, right + TRACK // 2, jumper + TRACK // 2)
+        for group, x in ((lines, left), (gates, right)):
+            via3(canvas, x, jumper)
+            group.land(net, +1 if group is lines else -1, jumper)
+    # the shield beside the switches reaches from the lower strap to the top of their column
+    gates.land("vss", -1, low)
+    gates.land("vss", -1, column_top)
     lines.draw(canvas, low, high)
+    gates.draw(canvas)
     local.draw(canvas)
     for strap in (low, high):
-        xs = [x for net, x in zip(lines.nets, lines.x) if net == "vss"]
+        groups = (lines, gates) if strap == low else (lines,)
+        xs = [x for group in groups for net, x in zip(group.nets, group.x) if net == "vss"]
         canvas.box(MET4, xs[0] - TRACK // 2, strap - TRACK // 2, xs[-1] + TRACK // 2, strap + TRACK // 2)
         for x in xs:
             via3(canvas, x, strap)

@@ -35,6 +35,7 @@ STUB_OFFSET = 1000          # stubs from the two sides of a lane sit above and b
 JUMPER = 2000               # met4 between neighbouring dummies
 TRACK_CLEAR = 400
 SUMMING = ("C1", "C2")      # their top plates are the integrators' summing nodes
+HOLDING = ("Ch1", "Ch2")    # their bottom plates hold charge near vcm, switched to a summing node or vcm
 
 
 def device_name(model, w, l):
@@ -94,6 +95,34 @@ def piece_sites(grid, plan):
             if name not in sites or key < sites[name]:
                 sites[name] = key
     return {name: key[1:] for name, key in sites.items()}
+
+
+def lane_order(left, right, quiet):
+    """Wires of one lane, left to right, from the nets of the stubs that reach it from each side.
+
+    Driven nets keep the order that spares crossings: those of the left column first, those of
+    both in the middle, those of the right column last. The quiet nets lie together between two
+    vss wires, at the place among the driven ones where the fewest stubs cross a wire of the other
+    kind; the first such place wins a tie.
+    """
+    driven_left = set(left) - quiet
+    driven_right = set(right) - quiet
+    driven = (sorted(driven_left - driven_right) + sorted(driven_left & driven_right)
+              + sorted(driven_right - driven_left))
+    group = sorted(set(left + right) & quiet)
+    if not group:
+        return driven
+    quiet_left = sum(net in quiet for net in left)
+    quiet_right = sum(net in quiet for net in right)
+
+    def crossings(place):
+        count = quiet_left * place + quiet_right * (len(driven) - place)
+        count += sum(left.count(net) for net in driven[place:])
+        count += sum(right.count(net) for net in driven[:place])
+        return count
+
+    place = min(range(len(driven) + 1), key=crossings)
+    return driven[:place] + [GROUND] + group + [GROUND] + driven[place:]
 
 
 # DRAWING
@@ -167,22 +196,26 @@ def build(plan_path, folder, output, netlist=NETLIST):
 
     # LANES
     # Lane k lies between columns k and k + 1. Even lanes face contact strips and carry the bottom
-    # plates' nets down to the lower channel, odd lanes face top plates and carry theirs upwards.
-    # Every top-plate wire has a vss wire on both sides. Bare neighbours over the array's height
-    # coupled 5 to 100 fF into the summing nodes and the OTA inputs, from each other and from vin.
-    summing = {nets[name][0] for name in SUMMING}
+    # plates' nets, odd lanes face top plates and carry theirs. Quiet nets (the top plates and the
+    # holding plates of Ch1 and Ch2) sit near vcm at the end of every phase and take the upper
+    # channel; the driven bottom plates take the lower one. Quiet wires lie side by side between two
+    # vss wires, so that no driven wire runs beside them: unshielded, the holding plate hp2 beside v1
+    # over the array's height coupled 87 fF into the second integrator's input in phase 1.
+    quiet = {nets[name][0] for name in plan["capacitors"]} | {nets[name][1] for name in HOLDING}
+    stubs = {}
+    for site in sites:
+        if site.name == DUMMY:
+            continue
+        for index in (0, 1):
+            facing_right = (index == 1) != site.flipped
+            lane = site.column if facing_right else site.column - 1
+            side = "left" if facing_right else "right"
+            stubs.setdefault((lane, side), []).append(site.nets[index])
     lanes = []
     for lane in range(columns - 1):
-        bottom_side = lane % 2 == 0
-        index = 1 if bottom_side else 0
-        left = {at[row, lane].nets[index] for row in range(rows)} - {GROUND}
-        right = {at[row, lane + 1].nets[index] for row in range(rows)} - {GROUND}
-        order = sorted(left - right - summing) + sorted((left & right) - summing)
-        order[len(order) // 2:len(order) // 2] = sorted((left | right) & summing)
-        order += sorted(right - left - summing)
-        if not bottom_side:
-            order = [GROUND] + [wire for net in order for wire in (net, GROUND)]
-        lanes.append({"bottom": bottom_side, "nets": order})
+        left = stubs.get((lane, "left"), [])
+        right = stubs.get((lane, "right"), [])
+        lanes.append({"bottom": lane % 2 == 0, "nets": lane_order(left, right, quiet)})
 
     half = unit.plate.width() // 2
     gaps = []
@@ -249,20 +282,16 @@ def build(plan_path, folder, output, netlist=NETLIST):
             canvas.box(MET4, x - JUMPER // 2, other.top - WIRE, x + JUMPER // 2, box.bottom + WIRE)
 
     # CHANNELS
-    # Summing nodes take the tracks next to the array, so that fewer wires cross them.
+    # The quiet nets take the upper channel between two vss tracks, the driven ones the lower.
     left_edge = centres_x[0] - half
-    top_plate_nets = [net for lane in lanes if not lane["bottom"] for net in lane["nets"]]
-    bottom_plate_nets = [net for lane in lanes if lane["bottom"] for net in lane["nets"]]
-
-    def ordered(group, shielded):
-        order = sorted(set(group) & summing) + sorted(set(group) - summing - {GROUND})
-        return [wire for net in order for wire in (net, GROUND)] if shielded else order
-
+    summing = {nets[name][0] for name in SUMMING}
+    upper_nets = {net for lane in lanes for net in lane["nets"] if net in quiet}
+    lower_nets = {net for lane in lanes for net in lane["nets"]} - upper_nets - {GROUND}
     upper = centres_y[0] + heights[0] // 2 + TRACK_CLEAR + PAD // 2
     lower = centres_y[-1] - heights[-1] // 2 - TRACK_CLEAR - PAD // 2
-    upper_order = ordered(top_plate_nets, True)
+    upper_order = [GROUND] + sorted(upper_nets & summing) + sorted(upper_nets - summing) + [GROUND]
     tracks = {net: upper + index * PITCH for index, net in enumerate(upper_order) if net != GROUND}
-    tracks.update({net: lower - index * PITCH for index, net in enumerate(ordered(bottom_plate_nets, False))})
+    tracks.update({net: lower - index * PITCH for index, net in enumerate(sorted(lower_nets))})
     shield_tracks = [upper + index * PITCH for index, net in enumerate(upper_order) if net == GROUND]
 
     # Shields run from the lower ring of dummies through the upper one to the last shield track.

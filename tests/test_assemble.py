@@ -117,3 +117,16 @@ def test_pin_rises_to_met4_past_another_net(tmp_path):
 def test_pin_rises_from_its_own_trunk(tmp_path):
     block = cell_with_shared_track(tmp_path, trunk=True)
     assert block.exit("a", +1) == (assemble.MET4, 200, 200, False)
+
+
+# THE TWO COLUMNS OF SWITCHES
+
+def test_switches_beside_the_array_touch_a_quiet_net_and_the_far_ones_none():
+    from wimprew.couplings import QUIET
+    cells = assemble.instances(Path(__file__).parents[1] / "netlist" / "notch_filter.spice")
+    for name in assemble.NEAR:
+        assert set(cells[name][1].values()) & set(QUIET), name
+    for name in assemble.FAR:
+        assert not set(cells[name][1].values()) & set(QUIET), name
+    switches = {name for name, (cell, _) in cells.items() if cell in ("nsw", "nsum", "tg")}
+    assert switches == set(assemble.NEAR) | set(assemble.FAR)

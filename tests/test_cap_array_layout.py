@@ -47,3 +47,35 @@ def test_missing_piece_stops(tmp_path):
     mim(tmp_path, 10.0, 10.0)
     with pytest.raises(InputError, match="missing"):
         cap_array.load_units(db.Layout(), PLAN, tmp_path)
+
+
+# LANE ORDER
+
+QUIET = {"s1", "s2", "hp2"}
+
+
+def test_lane_of_top_plates_is_one_shielded_group():
+    assert cap_array.lane_order(["s2", "s1"], ["s1"], QUIET) == ["vss", "s1", "s2", "vss"]
+
+
+def test_lane_of_driven_nets_alone_has_no_shield():
+    assert cap_array.lane_order(["vin", "v1"], ["v1", "vout"], QUIET) == ["vin", "v1", "vout"]
+
+
+def test_quiet_group_goes_where_fewer_stubs_cross():
+    # hp2 comes from the left column three times: the group goes left of every driven wire
+    left = ["hp2", "hp2", "hp2", "v1"]
+    right = ["vout"]
+    assert cap_array.lane_order(left, right, QUIET) == ["vss", "hp2", "vss", "v1", "vout"]
+    # and from the right column three times, in the other order: right of every driven wire
+    assert cap_array.lane_order(right, left, QUIET) == ["vout", "v1", "vss", "hp2", "vss"]
+
+
+def test_quiet_group_between_the_sides_when_both_bring_it():
+    # one hp2 stub and one driven stub from each side: between the two driven wires crosses nothing
+    assert cap_array.lane_order(["hp2", "v1"], ["hp2", "vout"], QUIET) == ["v1", "vss", "hp2", "vss", "vout"]
+
+
+def test_quiet_group_on_a_tie_takes_the_first_place():
+    # left of vout one vout stub crosses the group, right of it the hp2 stub crosses vout: 1 each
+    assert cap_array.lane_order(["hp2", "vout"], ["v1"], QUIET) == ["vss", "hp2", "vss", "vout", "v1"]

@@ -30,7 +30,7 @@ def pieces(plan):
 def design_at(tmp_path, a0_db, summing_node):
     text = DESIGN.read_text()
     text, gains = re.subn(r"(?m)^table = .*\ncorner = .*\ncorners = .*$", f"a0 = {10 ** (a0_db / 20)!r}", text)
-    text, nodes = re.subn(r"(?m)^summing_node = 0\.0", f"summing_node = {summing_node!r}", text)
+    text, nodes = re.subn(r"(?m)^summing_node = .*$", f"summing_node = {summing_node!r}", text)
     assert (gains, nodes) == (1, 2)
     path = tmp_path / "filter.toml"
     path.write_text(text)

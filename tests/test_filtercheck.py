@@ -30,10 +30,10 @@ idda_ua = 8.3036083001e+00
 
 
 def model(scale=1.0):
-    """The z-model of the plan at the design's A0, with C1 scaled."""
+    """The z-model of the plan at the design's A0 with the summing nodes that the prewarp holds, C1 scaled."""
     values = dict(VALUES, C1=VALUES["C1"] * scale)
-    return zmodel.Response(zmodel.biquad_network(values, GAIN["a0"], GAIN["a0"], cin=GAIN["cin"], cgd=GAIN["cgd"]),
-                           FS)
+    return zmodel.Response(zmodel.biquad_network(values, GAIN["a0"], GAIN["a0"], cin=GAIN["cin"], cgd=GAIN["cgd"],
+                                                 summing=prewarp.summing_inputs(DESIGN)), FS)
 
 
 # TOLERANCES

@@ -18,7 +18,9 @@ SIMULATOR_ERROR_V = 1e-6        # rms at the sampling instants, above the measur
 
 
 def network(values=PLAN, **options):
-    return zmodel.biquad_network(values, GAIN["a0"], GAIN["a0"], cin=GAIN["cin"], cgd=GAIN["cgd"], **options)
+    """The plan's z-model with the OTA's capacitances and the summing nodes that the prewarp holds."""
+    return zmodel.biquad_network(values, GAIN["a0"], GAIN["a0"], cin=GAIN["cin"], cgd=GAIN["cgd"],
+                                 summing=prewarp.summing_inputs(DESIGN), **options)
 
 
 def true_notch(values=PLAN):

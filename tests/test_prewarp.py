@@ -240,3 +240,51 @@ def test_nothing_is_written_on_bad_input(tmp_path):
     path = write_case(tmp_path, edited("C3 = 1.0", "C3 = 0.0"))
     assert cli.main(["prewarp", "--design", str(path), "--out", str(out)]) == 1
     assert not out.exists()
+
+
+# SUMMING NODES FROM THE EXTRACTED FILTER
+
+def summing_view(tmp_path, units):
+    (tmp_path / "summing.json").write_text(json.dumps({"generated": "test", "summing_node_units": units}))
+    text = WORKED.read_text().replace("summing_node = 0.0", 'summing_node = "summing.json"')
+    return write_case(tmp_path, text)
+
+
+def test_summing_node_view_gives_each_integrator_its_own(tmp_path):
+    design = prewarp.read_design(summing_view(tmp_path, {"C1": 0.8, "C2": 1.75}))
+    assert {item.integrating: item.summing_node for item in design["integrators"]} == {"C1": 0.8, "C2": 1.75}
+    assert prewarp.read_design(tmp_path / "filter.toml", summing_nodes=False)["integrators"][0].summing_node == 0.0
+
+
+@pytest.mark.parametrize("units, message", [({"C1": 0.8}, "summing_node_units.C2: missing"),
+                                            ({"C1": 0.8, "C2": -0.1}, "C2: must be at least 0"),
+                                            ({"C1": "x", "C2": 1.0}, "C1: must be a number")])
+def test_bad_summing_node_view_fails(tmp_path, units, message):
+    with pytest.raises(InputError, match=message):
+        prewarp.read_design(summing_view(tmp_path, units))
+
+
+def test_missing_summing_node_view_fails(tmp_path):
+    path = summing_view(tmp_path, {"C1": 0.8, "C2": 1.75})
+    (tmp_path / "summing.json").unlink()
+    with pytest.raises(InputError, match="summing.json: file is missing"):
+        prewarp.read_design(path)
+
+
+def test_ota_prewarp_with_summing_nodes_restores_the_notch(tmp_path):
+    """The summing nodes move the prewarped C1 and C2, and the biquad with the OTA's capacitances and
+    the summing nodes as grounded inputs gives the closed forms' notch and poles."""
+    path = notch_design(tmp_path)
+    plain = prewarp.prewarp(prewarp.read_design(path))
+    path.write_text(path.read_text().replace("summing_node = 0.0", "summing_node = 1.5", 1))
+    design = prewarp.read_design(path)
+    gain, summing = design["gain"], prewarp.summing_inputs(design)
+    assert summing == {"C1": 1.5}
+    result = prewarp.prewarp(design)
+    closed = prewarp.prewarped_values(design, result, "closed")
+    target = prewarp.biquad_figures(closed, gain["a0"], design["fs_hz"], summing=summing)
+    warped = prewarp.biquad_figures(prewarp.prewarped_values(design, result), gain["a0"], design["fs_hz"],
+                                    gain["cin"], gain["cgd"], summing)
+    assert warped == pytest.approx(target, rel=1e-8)
+    assert result["integrators"]["first"]["ota"] != pytest.approx(plain["integrators"]["first"]["ota"], rel=1e-4)
+    assert result["integrators"]["second"]["ota"] == pytest.approx(plain["integrators"]["second"]["ota"], rel=1e-3)

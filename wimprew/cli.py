@@ -124,7 +124,7 @@ def prewarped(design):
             for label, sign in (("minus_8_percent", -1), ("plus_8_percent", 1))}
     values = prewarp.prewarped_values(design, result)
     network = zmodel.biquad_network(values, result["a0"], result["a0"], cin=result["ota"]["cin"],
-                                    cgd=result["ota"]["cgd"])
+                                    cgd=result["ota"]["cgd"], summing=prewarp.summing_inputs(design))
     response = zmodel.Response(network, design["fs_hz"])
     model = zmodel.figures(response, design["fs_hz"])
     model["pole_hz"], model["q"] = zmodel.pole_figures(response.poles(), design["fs_hz"])

@@ -45,15 +45,17 @@ SWITCHES = [
     ("c4cm", "nsw", "a4", "vcm", "p2"),
     ("c4s", "nsum", "b4", "s2", "p1e"),
     ("c4b", "nsw", "b4", "vcm", "p2e"),
-    # clear: both integrators and holding capacitors shorted, summing nodes at vcm
-    ("k1c", "tg", "s1", "v1", "clr"),
+    # clear: both integrators and holding capacitors shorted, summing nodes at vcm. Each switch has
+    # a side on a summing node, which clr holds at vcm, so all are NMOS: a transmission gate across
+    # C1 or C2 put its PMOS drain, in a well on vddd, on the summing node.
+    ("k1c", "nsw", "s1", "v1", "clr"),
     ("k1h", "nsw", "x1", "hp1", "clr"),
     ("k1s", "nsw", "s1", "vcm", "clr"),
-    ("k2c", "tg", "s2", "vout", "clr"),
+    ("k2c", "nsw", "s2", "vout", "clr"),
     ("k2h", "nsw", "x2", "hp2", "clr"),
     ("k2s", "nsw", "s2", "vcm", "clr"),
 ]
-COMPLEMENT = {"p1": "p1n", "p2": "p2n", "p1e": "p1en", "p2e": "p2en", "clr": "clrn"}
+COMPLEMENT = {"p1": "p1n", "p2": "p2n", "p1e": "p1en", "p2e": "p2en"}
 
 BLOCKS = [
     ("xota1", "ota", {"vinp": "vcm", "vinn": "x1", "vout": "v1", "ibias": "ib1", "vdda": "vdda", "vss": "vss"}),
@@ -62,7 +64,6 @@ BLOCKS = [
     ("xclock", "clockgen", {"vddd": "vddd", "vss": "vss", "clk": "clk", "p1": "p1", "p1n": "p1n",
                             "p2": "p2", "p2n": "p2n", "p1e": "p1e", "p1en": "p1en", "p2e": "p2e",
                             "p2en": "p2en"}),
-    ("xclr", "inv", {"in": "clr", "out": "clrn", "vddd": "vddd", "vss": "vss"}),
 ]
 
 
@@ -96,7 +97,7 @@ def filter_schematic(plan, pins):
     """The notch filter's schematic; pins maps a cell name to the pin places of its symbol."""
     text = HEADER + "K {}\nV {}\nS {}\nE {}\n" + f"T {{{MARK}}} 0 -300 0 0 0.3 0.3 {{}}\n"
 
-    # op-amps, bias, clock, clear
+    # op-amps, bias, clock
     for index, (name, cell, connections) in enumerate(BLOCKS):
         text += place(f"{cell}.sym", pins[cell], 400 * index, -1000,
                       f"name={name}", connections)

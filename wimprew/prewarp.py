@@ -45,8 +45,25 @@ def _capacitor(values, name, item, key):
     return values[name]
 
 
-def read_design(path):
-    """Read the prewarp inputs; every error names the file, the table and the key."""
+def read_summing_node(item, entry, integrating, folder):
+    """The integrator's summing-node capacitance in units: a number, or the name of the view that
+    ``make summing`` writes from the extracted filter, which gives it by integrating capacitor."""
+    if "summing_node" not in entry:
+        return 0.0
+    if not isinstance(entry["summing_node"], str):
+        return item.number("summing_node", low=0.0)
+    view_path = folder / item.text("summing_node")
+    view = Fields(read_json(view_path), source=view_path)
+    table = view.table("summing_node_units")
+    if integrating not in table.data:
+        table.fail(integrating, "missing")
+    return table.number(integrating, low=0.0)
+
+
+def read_design(path, summing_nodes=True):
+    """Read the prewarp inputs; every error names the file, the table and the key.
+
+    summing_nodes=False reads every summing-node capacitance as 0, for the study that measures them."""
     path = Path(path)
     fields = Fields(load(path), source=path).only(*DESIGN_KEYS)
     fs_hz = fields.number("fs_hz", above=0.0)
@@ -92,7 +109,7 @@ def read_design(path):
             holding = _capacitor(capacitors, holding_name, item, "holding")
         names = item.names("inputs")
         inputs = {n: _capacitor(capacitors, n, item, "inputs") for n in names}
-        summing_node = item.number("summing_node", low=0.0) if "summing_node" in entry else 0.0
+        summing_node = read_summing_node(item, entry, integrating, path.parent) if summing_nodes else 0.0
 
         # one place per capacitor
         places = [("integrating", integrating)] + ([("holding", holding_name)] if kind != "ki89" else []) + [
@@ -312,7 +329,13 @@ def reduction(integrator, a0, delta, omega_t):
 
 # CORNER CHECK
 
-def corner_check(values, gain, fs_hz, typical="tt"):
+def summing_inputs(design):
+    """Each integrator's summing-node capacitance in units, by its integrating capacitor."""
+    return {integrator.integrating: integrator.summing_node for integrator in design["integrators"]
+            if integrator.summing_node}
+
+
+def corner_check(values, gain, fs_hz, typical="tt", summing=None):
     """The z-model notch at every corner, each with its own A0 and OTA capacitances; flags a notch
     more than NOTCH_LIMIT_PERCENT from 50 Hz."""
     from . import zmodel
@@ -324,7 +347,8 @@ def corner_check(values, gain, fs_hz, typical="tt"):
         if corner not in capacitances:
             raise InputError(f"gain.table: corner {corner} has no OTA capacitances")
         parts = capacitances[corner]
-        response = zmodel.Response(zmodel.biquad_network(values, a, a, cin=parts["cin"], cgd=parts["cgd"]), fs_hz)
+        response = zmodel.Response(zmodel.biquad_network(values, a, a, cin=parts["cin"], cgd=parts["cgd"],
+                                                         summing=summing), fs_hz)
         frequency = float(zmodel.notch(response)[0])
         shift = 100 * (frequency / NOTCH_HZ - 1)
         rows.append({"corner": corner, "a0": a, "cin_ff": parts["cin_ff"], "cgd_ff": parts["cgd_ff"],
@@ -347,10 +371,10 @@ def refuse_flagged(result, gain):
 
 # PREWARP FOR THE OTA'S CAPACITANCES
 
-def biquad_figures(values, gain, fs_hz, cin=0.0, cgd=0.0):
+def biquad_figures(values, gain, fs_hz, cin=0.0, cgd=0.0, summing=None):
     """Notch and pole frequency of the biquad's z-model."""
     from . import zmodel
-    response = zmodel.Response(zmodel.biquad_network(values, gain, gain, cin=cin, cgd=cgd), fs_hz)
+    response = zmodel.Response(zmodel.biquad_network(values, gain, gain, cin=cin, cgd=cgd, summing=summing), fs_hz)
     return numpy.array([zmodel.notch(response, 45.0, 55.0)[0], zmodel.pole_figures(response.poles(), fs_hz)[0]])
 
 
@@ -364,12 +388,13 @@ def ota_prewarp(design, closed_values, a0, cin, cgd, iterations=20):
         raise InputError(f"{design['path']}: capacitors: {', '.join(sorted(missing))} missing, the OTA's "
                          "capacitances of the gain table are taken through the notch biquad's network")
     fs_hz = design["fs_hz"]
-    target = biquad_figures(closed_values, a0, fs_hz)
+    summing = summing_inputs(design)
+    target = biquad_figures(closed_values, a0, fs_hz, summing=summing)
     guess = numpy.array([closed_values["C1"], closed_values["C2"]])
 
     def miss(point):
         values = dict(closed_values, C1=point[0], C2=point[1])
-        return biquad_figures(values, a0, fs_hz, cin, cgd) - target
+        return biquad_figures(values, a0, fs_hz, cin, cgd, summing) - target
 
     for _ in range(iterations):
         error = miss(guess)
@@ -427,7 +452,7 @@ def prewarp(design):
     # corner check
     if design["gain"]["table"]:
         result["corner_check"] = corner_check(prewarped_values(design, result), design["gain"], design["fs_hz"],
-                                              design["gain"]["corner"])
+                                              design["gain"]["corner"], summing_inputs(design))
     return result
 
 

@@ -75,11 +75,13 @@ def figures(plus, minus, settings, poles):
 # SIGN-OFF RUN
 
 def plan_network(design_path="design/filter.toml", plan_path="design/plan.json"):
-    """The z-model of the drawn plan at A0(tt) with the OTA's capacitances, and the clock frequency."""
+    """The z-model of the drawn plan at A0(tt) with the OTA's capacitances and the summing nodes, and
+    the clock frequency."""
     design = prewarp.read_design(design_path)
     values = capplan.realised_values(capplan.read_plan(plan_path))
     gain = design["gain"]
-    network = zmodel.biquad_network(values, gain["a0"], gain["a0"], cin=gain["cin"], cgd=gain["cgd"])
+    network = zmodel.biquad_network(values, gain["a0"], gain["a0"], cin=gain["cin"], cgd=gain["cgd"],
+                                    summing=prewarp.summing_inputs(design))
     return network, design["fs_hz"]
 
 

@@ -154,6 +154,8 @@ class Network:
 
 # THE BIQUAD
 
+SUMMING_NODES = {"C1": "s1", "C2": "s2"}     # the summing node of the integrator on each capacitor
+
 def ota_capacitances(network, node_in, node_out, cin=0.0, cgd=0.0):
     """The op-amp's input capacitance to vcm and its gate-drain capacitance, in units, in both phases."""
     for name, value in (("cin", cin), ("cgd", cgd)):
@@ -165,13 +167,16 @@ def ota_capacitances(network, node_in, node_out, cin=0.0, cgd=0.0):
         network.capacitor(f"Cgd_{node_out}", cgd, (node_out, node_in), (node_out, node_in))
 
 
-def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, cgd=0.0, c6_sample=INTEGRATE):
+def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, cgd=0.0, c6_sample=INTEGRATE,
+                   summing=None):
     """The notch biquad: Nagaraj-86 (v1) with C5, C6; Ki-89 (v2) with C3, C4 and an unswitched C7.
 
     values holds C1 to C7 and Ch1 as drawn (prewarped where the design is); Ch2 equals C2.
     v2_read=HOLD makes C4 and C5 take v2 at the end of phase 2, half a period late. cin and cgd
     are each OTA's input and gate-drain capacitances, in units. c6_sample=HOLD makes C6 sample vin
     at the end of phase 2 and give its charge in phase 1, the second review's first case.
+    summing maps an integrating capacitor (C1, C2) to its integrator's summing-node capacitance in
+    units, a grounded input on the summing node in phase 1 and on vcm in phase 2.
     """
     network = Network()
     network.source("vin")
@@ -200,6 +205,15 @@ def biquad_network(values, gain_first, gain_second, v2_read=INTEGRATE, cin=0.0, 
     else:
         network.capacitor("C4", c["C4"], ("s2", "g"), ("v2", "g"))
     network.capacitor("C7", c["C7"], ("vin", "s2"), ("vin", "x2"))
+    for name, value in (summing or {}).items():
+        if name not in SUMMING_NODES:
+            raise InputError(f"summing-node capacitance of {name}: the biquad integrates on "
+                             f"{' and '.join(SUMMING_NODES)} only")
+        if not (value >= 0.0 and math.isfinite(value)):
+            raise InputError(f"summing-node capacitance of {name}: must be 0 or above, not {value!r}")
+        if value:
+            node = SUMMING_NODES[name]
+            network.capacitor(f"Cp_{node}", value, (node, "g"), ("g", "g"))
     return network
 
 

@@ -9,7 +9,7 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 | block | state |
 |---|---|
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
-| filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), clear inverter, bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter) |
+| filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), an inverter (in the library, no longer in the filter), bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter) |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
 | notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 69,171 um2 (Layout of the filter). Every bench runs on the extracted filter at every corner. passband_500hz, supply_current, area, the start-up and the clear rows are met. notch_frequency, attenuation_50hz, psrr_1khz and passband_5hz miss after extraction, mostly through couplings inside the capacitor array, so they and the three faults that their rows carry are pending, and the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
@@ -48,11 +48,11 @@ Every command checks its input files before it computes anything. A malformed in
 
 `make layout` draws the OTA and every cell of the filter under build/layout and assembles the filter (build/layout/notch_filter.gds). `make ringcheck` runs `python3 -m wimprew.ringcheck` on each cell and on the filter, which reports every device that no closed guard ring of its kind encloses and the width of the gap that leaves it open, and checks that one p+ ring holds the OTAs and the bias. `make picture` renews doc/cap_array.png and doc/notch_filter.png from the GDS.
 
-`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, every fitted figure of the filter with a second method (direct 50 Hz and 500 Hz tones, the operating point's current) and the PSRR bench's fit with a DFT of a 100-period record, and writes doc/crosscheck_table.rst (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
+`make renew` writes the committed views (design/ota.json, design/plan.json) and every schematic and symbol under xschem/ from design/ota.toml and design/filter.toml. `make benches` writes the benches' inputs under build/bench (the z-model's steady states for the PSRR and response benches, by `wimprew state`, and the response bench's random levels, by `wimprew levels`). `make crosscheck` compares the OTA bench's A0 and unity-gain frequency at tt with the hand figures from the operating point, every fitted figure of the filter with a second method (direct 50 Hz and 500 Hz tones, the operating point's current) and the PSRR bench's fit with a DFT of a 100-period record, and writes doc/crosscheck_table.rst (Cross-checks). `make gain` writes the gain table (design/ota_gain.json: A0 and the OTA's input and gate-drain capacitances per corner) from the last signoff run of the OTA. `make summing` extracts the filter and the OTA and writes each integrator's summing-node capacitance (design/summing_node.json), which the prewarp folds in as a grounded input, with the wiring at every quiet net and what each kind does to the z-model's notch (Layout of the filter, Couplings after extraction); `make renew` then renews the plan. `make prewarp` prewarps the filter at the typical A0 and capacitances and prints the corner check (the z-model's notch at every corner) and the z-model figures, and with `PAPER` also the paper's tables as plain numbers. `make vcvs` runs the VCVS benches of the integrators and the biquad and the fault predictions (build/vcvs/report.json).
 
-`make characterise` runs the response bench with the long record (64 periods a run) at every corner and copies signoff's table of it to build/characterise, `make mc SEEDS=300` runs 300 mismatch samples at tt, and `make simulator-error` writes the simulator's own error on the response bench's stimulus to tests/cases/response, where the fit's tests read it. These run outside CI.
+`make characterise` runs the response bench with the long record (64 periods a run) at every corner and copies signoff's table of it to build/characterise, `make mc SEEDS=300` runs 300 mismatch samples at tt on the extracted filter, and `make simulator-error` writes the simulator's own error on the response bench's stimulus to tests/cases/response, where the fit's tests read it. These run outside CI.
 
-The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. `make ripple-rails` runs the 1 MHz ripple bench with one rail rippled at a time and `make ripple-reltol` runs its deck at three solver tolerances. `make crossings` runs the start-up bench with 10 ms ramps, each rail first, at every corner, and prints the worst run against the specification's limits. `make noise-trnoise` sets the output-noise model against one transient noise run, a random draw, since trnoise takes no seed. Their figures are in Schematic-level runs of the notch filter and Cross-checks.
+The schematic-level studies of the filter run outside CI, each into build/<study>/report.json: `make blocks` (bias and clock generator at every corner), `make charge` (effective C3 and C6 with the filter's switches), `make probe` (CPU seconds per clock period), `make tones` (notch and 50 Hz attenuation from direct tones), `make tones-extracted` (the same with the OTA's extracted cell from its last signoff run), `make tones-one-pole` (the same with one-pole op-amps in place of the OTAs) and `make solver` (the studies' solver setting against the earlier one). `make psrr-study`, `make psrr-rails` and `make psrr-wells` run the PSRR bench for 100 periods at every corner, with one rail rippled at a time, and with the input pair's well on vdda, through `signoff sim`. `make ripple-rails` runs the 1 MHz ripple bench with one rail rippled at a time and `make ripple-reltol` runs its deck at three solver tolerances. `make crossings` runs the start-up bench with 10 ms ramps, each rail first, at every corner, and prints the worst run against the specification's limits; then the response bench on the extracted filter at every combination of the five processes, 3.0 and 3.6 V, -40 and 85 C and both passive corners (signoff/crossings.toml, written by `python3 -m wimprew.crossings`). `make noise-trnoise` sets the output-noise model against one transient noise run, a random draw, since trnoise takes no seed. Their figures are in Schematic-level runs of the notch filter and Cross-checks.
 
 ## Layout of the repository
 
