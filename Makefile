@@ -7,7 +7,7 @@ CONFIGS := signoff/ota.toml signoff/cells.toml signoff/notch_filter.toml signoff
 
 .PHONY: all size renew gain extract summing wiringcheck prewarp vcvs netlist benches layout ringcheck picture signoff test crosscheck blocks charge probe tones solver tones-one-pole tones-extracted psrr-study psrr-rails psrr-wells ripple-rails ripple-reltol noise-trnoise crossings characterise mc simulator-error clean
 
-all: size netlist benches layout ringcheck signoff
+all: size netlist benches layout ringcheck wiringcheck signoff
 
 # SIZING
 # The committed views are rebuilt under build/ and compared by signoff's rebuilt check.

@@ -626,6 +626,8 @@ The rows startup_bias and startup_output judge the deck's own case, 1 us ramps w
 
 The 1 us and 1 ms columns come from ``signoff sim signoff/notch_filter.toml startup --schematic`` on the tree of the commit that brings this table, 335 CPU s for the 20 runs on two cores, 16.8 s a run (12 to 26 s each when the deck runs in ngspice alone). The 10 ms columns come from ``make crossings`` on the same tree (527 CPU s for the ten runs on six cores), and the CPU s of a 10 ms run from the deck run by ngspice alone, four runs at a time. Every run starts, and the bias is within 4e-5 of its operating point 2 ms after the rails are up. The start's vdda current at tt, 8.3035 uA, is the supply bench's 8.304 uA on vdda, a separate run with the clock running from the operating point. vout sits 1.6 to 3.4 mV from vcm two periods after clr falls, which we take for the charge that the clear switches inject as clr falls, as in the clear bench.
 
+``make crossings`` on the tree of commit 3df02a0, whose clear switches across C1 and C2 are NMOS, ran nine of the ten 10 ms starts (bias_ratio 0.99999 to 1.00000, vout_error_mv 1.82 to 3.73). The tenth, fs_hot with vddd first, stopped at its count of steps at 7.85 ms, so it gave no figure (``miss:startup_fs_hot_vddd_first_10ms``). The sign-off's 1 us and 1 ms starts all ran on the extracted filter ("The filter after extraction").
+
 The arrangement was found on ngspice runs of the same deck outside the sign-off, at all five corners with 1 us, 1 ms and 10 ms ramps in both orders:
 
 - With vcm following the higher rail and the clock held until vddd is up, all 30 cases started, but ff_hot with vddd first and 10 ms ramps cost 172 CPU s, against 33 to 74 s for the other 10 ms runs.
@@ -902,14 +904,275 @@ The specification binds after extraction. ``signoff run signoff/notch_filter.tom
      - 17.90 at sf_cold
      -
 
-The area is 68,597 um2 (326.94 x 209.81 um) against the specification's 100,000 um2, 8,597 um2 over our own target of 60,000 um2 ("Layout of the filter", The filter). The project's own start-up rows for the other ramps and rail orders hold the same limits with room to spare: the bias within 3e-5 of its operating point and the output 1.69 to 3.36 mV from vcm (worst with 1 ms ramps, vddd first, at sf_cold). The stretch rows print 3 sigma of 0.0504 Hz (0.10 %) over the 40 mismatch samples at tt, which signoff reads as the mean less and plus 3 sigma (49.9495 to 50.0504 Hz) against the locked maximum of 0.25 Hz and so marks missed; output noise of 154.8 to 230.4 uV; and 24.67 dB of 1 MHz square-ripple rejection at tt.
+The area is 68,597 um2 (326.94 x 209.81 um) against the specification's 100,000 um2, 8,597 um2 over our own target of 60,000 um2 ("Layout of the filter", The filter). The project's own start-up rows for the other ramps and rail orders hold the same limits with room to spare: the bias within 3e-5 of its operating point and the output 1.69 to 3.36 mV from vcm (worst with 1 ms ramps, vddd first, at sf_cold). The stretch rows print 3 sigma of 0.0504 Hz (0.10 %) over the 40 mismatch samples at tt, which signoff reads as the mean less and plus 3 sigma (49.9495 to 50.0504 Hz) against the locked maximum of 0.25 Hz and so marks missed; output noise of 154.8 to 230.4 uV; and 24.67 dB of 1 MHz square-ripple rejection at tt. ``make mc SEEDS=300`` on the extracted filter (commit 3df02a0, 3,479 s on eight cores, the crossings beside it for the first 15 minutes) gives 49.9972 Hz mean with a sigma of 0.0155 Hz, so 0.0465 Hz (0.093 %) at 3 sigma beside the 0.0504 Hz of the 40 samples, every sample between 49.935 and 50.038 Hz and 51.4 to 62.7 dB at 50 Hz, with no run voided. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it, as on the schematic (0.099 %).
 
 The notch is within 0.065 % of 50 Hz at every corner, inside the budget's 0.42 % and our own 0.1 %. That follows from three changes of the layout and the prewarp, each in "Layout of the filter": the capacitor array's lanes ordered by kind (Capacitor array), the summing-node capacitance of the extraction folded into the prewarp (Couplings after extraction), and the clear switches and gate lines rearranged (Supply rejection after extraction). Before them (commit b775423) the extracted filter missed notch_frequency (51.90 to 52.38 Hz), attenuation_50hz (20.1 to 22.1 dB), psrr_1khz (39.5 dB at ff_hot) and passband_5hz (+0.71 to +0.90 dB). psrr_1khz meets the specification by 7.3 dB at ff_hot and misses our own 60 dB at every corner; the worst corners are the two at 3.0 V. The schematic, which lacks the wiring that the prewarp now folds in, puts the notch at 50.101 Hz with 47.3 dB at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0``, this tree).
+
+Crossings
+---------
+
+``make crossings`` runs the response bench on the extracted filter at every combination of the five processes, 3.0 and 3.6 V, -40 and 85 C and both passive corners: the locked corners and the 36 others of signoff/crossings.toml, whose names give process, supply, temperature and passive corner. On the tree of commit 3df02a0 (``signoff sim signoff/crossings.toml response --samples 0``, beside ``make mc SEEDS=300`` on the machine's eight cores) every row holds at every crossing: the notch at 49.9578 to 50.0354 Hz (-0.084 to +0.071 %), 54.39 to 64.85 dB at 50 Hz, the 5 Hz gain +0.017 to +0.025 dB and the 500 Hz gain +0.016 to +0.026 dB from the ideal z-model. Our own target of 55 dB at 50 Hz misses at ff_3v6_m40_low (54.39 dB), the only crossing below it. The post script voided the run at sf_3v0_85_low for a fit residual of 2.29 uV, above its bound of 2 uV, so signoff counts the rows as not measured there (``miss:crossings_sf_3v0_85_low``); the figures that the script printed before it stopped are in the table, all within the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Notch (Hz)
+     - At 50 Hz (dB)
+     - Gain error at 5 Hz (dB)
+     - Gain error at 500 Hz (dB)
+     - Residual (uV)
+   * - tt
+     - 49.9948
+     - 62.08
+     - +0.0207
+     - +0.0216
+     - 0.97
+   * - ss_cold
+     - 50.0257
+     - 57.91
+     - +0.0184
+     - +0.0244
+     - 0.74
+   * - ff_hot
+     - 49.9684
+     - 56.26
+     - +0.0252
+     - +0.0165
+     - 0.39
+   * - fs_hot
+     - 50.0214
+     - 59.44
+     - +0.0174
+     - +0.0252
+     - 0.65
+   * - sf_cold
+     - 49.9678
+     - 56.44
+     - +0.0239
+     - +0.0166
+     - 1.16
+   * - ff_3v0_85_high
+     - 50.0188
+     - 60.45
+     - +0.0184
+     - +0.0247
+     - 0.82
+   * - ff_3v0_m40_high
+     - 50.0238
+     - 58.06
+     - +0.0197
+     - +0.0234
+     - 0.56
+   * - ff_3v0_m40_low
+     - 49.9649
+     - 55.52
+     - +0.0229
+     - +0.0158
+     - 0.22
+   * - ff_3v6_85_high
+     - 50.0208
+     - 59.43
+     - +0.0173
+     - +0.0249
+     - 0.77
+   * - ff_3v6_85_low
+     - 49.9645
+     - 55.77
+     - +0.0228
+     - +0.0165
+     - 0.60
+   * - ff_3v6_m40_high
+     - 50.0157
+     - 60.69
+     - +0.0175
+     - +0.0236
+     - 1.27
+   * - ff_3v6_m40_low
+     - 49.9578
+     - 54.39
+     - +0.0224
+     - +0.0159
+     - 1.15
+   * - fs_3v0_85_high
+     - 50.0254
+     - 58.33
+     - +0.0182
+     - +0.0251
+     - 0.25
+   * - fs_3v0_85_low
+     - 49.9744
+     - 57.29
+     - +0.0233
+     - +0.0170
+     - 0.15
+   * - fs_3v0_m40_high
+     - 50.0220
+     - 58.90
+     - +0.0176
+     - +0.0240
+     - 0.57
+   * - fs_3v0_m40_low
+     - 49.9739
+     - 56.73
+     - +0.0255
+     - +0.0163
+     - 0.29
+   * - fs_3v6_85_low
+     - 49.9712
+     - 56.95
+     - +0.0232
+     - +0.0170
+     - 0.38
+   * - fs_3v6_m40_high
+     - 50.0251
+     - 57.43
+     - +0.0185
+     - +0.0249
+     - 0.82
+   * - fs_3v6_m40_low
+     - 49.9680
+     - 55.89
+     - +0.0241
+     - +0.0165
+     - 0.26
+   * - sf_3v0_85_high
+     - 50.0354
+     - 55.79
+     - +0.0179
+     - +0.0256
+     - 1.71
+   * - sf_3v0_85_low (voided)
+     - 49.9874
+     - 58.85
+     - +0.0219
+     - +0.0175
+     - 2.29
+   * - sf_3v0_m40_high
+     - 50.0188
+     - 59.93
+     - +0.0193
+     - +0.0241
+     - 1.16
+   * - sf_3v0_m40_low
+     - 49.9617
+     - 55.00
+     - +0.0232
+     - +0.0165
+     - 0.88
+   * - sf_3v6_85_high
+     - 50.0238
+     - 58.68
+     - +0.0199
+     - +0.0256
+     - 0.95
+   * - sf_3v6_85_low
+     - 49.9671
+     - 55.87
+     - +0.0242
+     - +0.0174
+     - 0.59
+   * - sf_3v6_m40_high
+     - 50.0173
+     - 59.43
+     - +0.0185
+     - +0.0242
+     - 0.87
+   * - ss_3v0_85_high
+     - 50.0301
+     - 57.02
+     - +0.0187
+     - +0.0258
+     - 0.16
+   * - ss_3v0_85_low
+     - 49.9789
+     - 57.75
+     - +0.0237
+     - +0.0178
+     - 0.18
+   * - ss_3v0_m40_low
+     - 49.9775
+     - 57.43
+     - +0.0242
+     - +0.0170
+     - 0.52
+   * - ss_3v6_85_high
+     - 50.0222
+     - 59.16
+     - +0.0192
+     - +0.0259
+     - 0.87
+   * - ss_3v6_85_low
+     - 49.9772
+     - 57.77
+     - +0.0218
+     - +0.0178
+     - 0.62
+   * - ss_3v6_m40_high
+     - 50.0199
+     - 59.54
+     - +0.0196
+     - +0.0248
+     - 1.18
+   * - ss_3v6_m40_low
+     - 49.9772
+     - 57.52
+     - +0.0234
+     - +0.0171
+     - 1.39
+   * - tt_3v0_85_high
+     - 50.0065
+     - 64.85
+     - +0.0197
+     - +0.0253
+     - 1.17
+   * - tt_3v0_85_low
+     - 49.9744
+     - 57.00
+     - +0.0236
+     - +0.0172
+     - 0.24
+   * - tt_3v0_m40_high
+     - 50.0146
+     - 60.98
+     - +0.0190
+     - +0.0239
+     - 0.62
+   * - tt_3v0_m40_low
+     - 49.9752
+     - 56.83
+     - +0.0244
+     - +0.0164
+     - 0.40
+   * - tt_3v6_85_high
+     - 50.0268
+     - 58.05
+     - +0.0184
+     - +0.0254
+     - 0.77
+   * - tt_3v6_85_low
+     - 49.9699
+     - 56.38
+     - +0.0240
+     - +0.0172
+     - 0.74
+   * - tt_3v6_m40_high
+     - 50.0237
+     - 58.89
+     - +0.0196
+     - +0.0241
+     - 1.42
+   * - tt_3v6_m40_low
+     - 49.9696
+     - 56.60
+     - +0.0233
+     - +0.0165
+     - 0.82
 
 Faults of the filter
 --------------------
 
-Seven faults are [[fault]] entries of signoff/notch_filter.toml, each a patch that signoff applies to a copy of the project. The three on the schematic were first judged on the schematic items of their rows, before the filter was laid out:
+Eight faults are [[fault]] entries of signoff/notch_filter.toml, each a patch that signoff applies to a copy of the project. The three on the schematic were first judged on the schematic items of their rows, before the filter was laid out:
 
 .. list-table::
    :header-rows: 1
@@ -937,7 +1200,7 @@ Seven faults are [[fault]] entries of signoff/notch_filter.toml, each a patch th
 
 The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy, and for ota_bias_to_vdda from ``signoff sim signoff/notch_filter.toml psrr --schematic`` on a copy of commit d4f413b with the patch applied.
 
-With the layout in the configuration, every fault is built with ``make renew netlist benches layout`` and judged on the extracted filter. notch_frequency, attenuation_50hz and psrr_1khz already miss after extraction ("Layout of the filter", Couplings after extraction), so signoff reports that these three faults can catch nothing, and they are listed as ``notch_filter:faults:c1_unit_removed``, ``ki89_phase_swapped`` and ``ota_bias_to_vdda`` until their rows are met. The other four are caught in ``signoff run signoff/notch_filter.toml`` on the tree of the commit that brings this note:
+With the layout in the configuration, every fault is built with ``make renew netlist benches layout`` and judged on the extracted filter. ``signoff run signoff/notch_filter.toml`` on six cores judged them as follows, on the working tree that became commit 3df02a0 before its last two changes: array_lanes_unshielded was not yet in the configuration and was run by hand on a copy of the tree with its patch applied (``make wiringcheck``), and guard_ring_deleted errored because the filter's GDS still held the unused inverter as a second top cell, which the ring check read. Commit 3df02a0 leaves the inverter out, and ``make ringcheck`` passes on its clean tree. The .ci/run of the closing commit judges all eight.
 
 .. list-table::
    :header-rows: 1
@@ -945,18 +1208,39 @@ With the layout in the configuration, every fault is built with ``make renew net
    * - Fault
      - Patch
      - Caught by
+     - Seen on the extracted filter
    * - nagaraj_ch_dropped
      - wimprew/prewarp.py leaves Ch out of the Nagaraj sum
      - tests/test_prewarp.py::test_worked_example
+     - caught
    * - bias_startup_removed
      - the bias cell without its start-up device MS3
      - startup_bias
+     - caught
+   * - c1_unit_removed
+     - the capacitor plan draws C1 with one unit fewer
+     - notch_frequency
+     - caught
+   * - ki89_phase_swapped
+     - C4 and C5 take vout at the end of phase 2 and give their charge in phase 1
+     - attenuation_50hz
+     - 31.16 to 31.57 dB at every corner, but the post script voids tt and ff_hot (fit residual 2.45 and 2.09 uV, above its 2 uV bound), so signoff reads an error and not a fail; pending as ``notch_filter:faults:ki89_phase_swapped``
+   * - ota_bias_to_vdda
+     - the OTAs' bias node tied to vdda, both tails off
+     - psrr_1khz
+     - 40.6 to 49.0 dB, met, so not caught; pending as ``notch_filter:faults:ota_bias_to_vdda``
    * - c2_unit_removed
      - layout/cap_array.py draws the first whole unit of C2 as a dummy, so the schematic keeps the planned count
      - lvs of the filter
+     - caught
    * - guard_ring_deleted
      - layout/assemble.py leaves out the p+ ring around the OTAs and the bias
      - ``make ringcheck``: "no closed p+ ring around bias, ota and ota"
+     - see above
+   * - array_lanes_unshielded
+     - layout/cap_array.py drops the two vss wires around the quiet wires in the lanes that carry driven bottom plates
+     - ``make wiringcheck``: "beyond the budget"
+     - hp2 to v1 44.9 fF, to vin 37.0 fF; the wiring moves the z-model's notch by -0.135 %
 
 With both tails off the OTAs' outputs float, and the filter becomes a passive network of capacitors and switches. The tone still reaches vout through C7 and C2, about one half, as estimated. The ripple reaches it 5 to 10 dB more strongly than the estimate of the junction and overlap paths, so psrr_1khz lands at 43.5 to 49.9 dB over the corners and stays above its limit of 40 dB. The response bench on the same copy voids the run instead of failing its rows, because the dead filter leaves 461 uV of fit residual (tests/cases/response/dead_filter, ``miss:response_dead_filter``). A designer learns of a dead filter from the response rows as "not measured", which fails the sign-off but catches no fault.
 
@@ -1050,5 +1334,39 @@ With the layout in the configuration every bench runs on the extracted filter, w
 The whole ``.ci/run`` on a fresh clone of commit b94d98e (schematic benches) under ``taskset -c 0,1`` passed in 2,393 s: install 7 s, size 6, netlist 1, benches 4, layout 3, ringcheck 0, tests 54, the OTA's sign-off 12, the cells' 24, the filter's 2,280 (1,769 s of benches and 511 s of faults) and the brown-out monitor's 1. The filter's sign-off on the extracted netlist took 1,495 s on six cores (1,084 s of benches and 411 s of faults), while that .ci/run used the other two.
 
 With every bench on the extracted filter, the whole ``.ci/run`` on a fresh clone of commit b775423 under ``taskset -c 0,1`` passed in 3,379 s: install 6 s, size 5, netlist 1, benches 3, layout 3, ringcheck 1, tests 59, the OTA's sign-off 16, the cells' 28, the filter's 3,255 (2,560 s of benches and 694 s of faults) and the brown-out monitor's 1. This is 11 minutes over the 45 minutes that the two-core budget allows, and within the limit of 60. The benches grew by 791 s, more than the 350 s or so that a period's 1.2 times the schematic's cost would give. Short runs on the machine's other cores (tests, layout builds and two response decks) went on beside it for part of the time, and the rest of the growth was not traced. The faults grew by 183 s, because c1_unit_removed, ki89_phase_swapped and ota_bias_to_vdda still simulate their rows at every corner (about 7 minutes, beside each other) before signoff reports that those rows miss without them. The cost of a period on the extracted filter is where the time has to come back from: at tt the extracted response deck has 837 equations against the schematic's 777, about the same number of timepoints (6,371 against 6,230 over 4.5 periods), and 19 % more load time and 62 % more factor time per timepoint. Neither ``.save`` of only the probed nodes (72.2 against 72.0 CPU s) nor KLU in place of the sparse solver (78.0 s) made a run cheaper.
+
+The .ci/run of commit 5e88177 (the design of commit b775423) on a fresh clone under ``taskset -c 0,1`` passed in 3,625 s, over the 60 minutes by 25 s: install 10 s, tools 1, size 8, netlist 0, benches 5, layout 4, ringcheck 1, tests 73, the OTA's sign-off 13, the cells' 32, the filter's 3,477 (2,718 s of benches and 758 s of faults) and the brown-out monitor's 1. Two sign-offs of the filter and other runs used the machine's other six cores for most of that time, against the 3,379 s of commit b775423's run.
+
+A clock period's cost on the extracted filter against the schematic's, from ngspice's ``rusage all`` after the first of the two runs of the response deck at tt (16.5 periods), each run folder copied from ``signoff sim`` and run by ngspice pinned to one core while sign-off runs used six other cores, on the tree of commit 3df02a0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Equations
+     - Accepted timepoints
+     - Rejected timepoints
+     - Analysis (s)
+     - Load (s)
+     - Factor (s)
+     - Solve (s)
+   * - extracted
+     - 816
+     - 23,067
+     - 7,919
+     - 43.0
+     - 31.4
+     - 6.1
+     - 2.1
+   * - schematic
+     - 756
+     - 22,528
+     - 7,508
+     - 25.6
+     - 19.4
+     - 3.1
+     - 1.1
+
+So a period costs 1.68 times the schematic's, about 2.6 CPU s, with the same number of timepoints: the loads of the device models take 73 % of it, and the extracted transistors carry their diffusion areas and perimeters, so every junction capacitance is evaluated. Three settings were tried on the extracted deck, each on the same run folder: ``method=gear maxord=2`` took 30,494 accepted timepoints and 98.6 s for both runs against 74.6 s; ``.option bypass=1`` took 15 % less time but left a fit residual of 24.8 uV (the bound is 2 uV) and put the notch at 50.60 Hz, so it is wrong; and a linear resistance ramp in the holds' switches (``log=FALSE``) stopped at 2 us with a timestep too small. The first place that the runs point to is the bench's own sample-and-hold: the same deck without its six ideal holds took 12,834 accepted and 4,248 rejected timepoints and 25.0 s of analysis, 42 % less, while the deck with only the holds of phase 1 (or only those of v1 and vout) still took 21,925 to 22,383. The fit needs the values at the end of each phase; reading them another way (vin is known from the stimulus; v1 and vout from ``meas`` at the instants) would have to be held to the same simulator error as the holds before it replaces them, and is not done here.
 
 The order of the benches in signoff/notch_filter.toml does not set the order of the runs. A .ci/run of commit 3efc888, which listed the benches longest run first, was stopped after 13 minutes. Its run folders, by time of creation, show the response runs at the five corners first, then the psrr, supply and startup runs, and then the 40 Monte Carlo samples of the response bench at tt, two at a time. This follows the order of the specification's rows (the locked rows first) and not that of the benches, so the reorder was reverted. Where the ripple run falls in that order was not seen before the run was stopped. The fault runs take one run at a time, and no key of the configuration sets that.

@@ -161,7 +161,7 @@ The wiring to vcm of the nets that join each summing node in phase 1 (s, hp and 
      - -0.0727
      - 65.9
 
-So all the wiring puts the z-model's notch 0.0149 % above the model that the prewarp solves (the last row), and that is the wiring-coupling line of the notch error budget (0.05 %). The couplings between quiet nets (s1 to s2 by 88 fF) carry the charge of the OTAs' input errors only, which A0 near 306 makes a few tenths of a percent of the signal, so they move the notch by -0.034 % although they are 1.6 % of C1. The couplings into hp2 from vin, vout and v1 (39 fF) come from units of C7, C2 and C1 stacked over and under Ch2 units in the map (1.15 um apart): 11, 12 and 12 such neighbours. The response bench at tt on the extracted filter put the notch at 49.9948 Hz, 0.0135 % below the z-model with all the wiring (``signoff sim signoff/notch_filter.toml response --corner tt --samples 0``, this tree).
+So all the wiring puts the z-model's notch 0.0149 % above the model that the prewarp solves (the last row), and that is the wiring-coupling line of the notch error budget (0.05 %). ``make wiringcheck``, a step of .ci/run, extracts the filter and fails when that figure passes 0.05 % either way. The fault array_lanes_unshielded, which drops the vss wires around the quiet wires in the lanes of driven bottom plates, puts it at -0.135 % (hp2 to v1 44.9 fF, to vin 37.0 fF). The couplings between quiet nets (s1 to s2 by 88 fF) carry the charge of the OTAs' input errors only, which A0 near 306 makes a few tenths of a percent of the signal, so they move the notch by -0.034 % although they are 1.6 % of C1. The couplings into hp2 from vin, vout and v1 (39 fF) come from units of C7, C2 and C1 stacked over and under Ch2 units in the map (1.15 um apart): 11, 12 and 12 such neighbours. The response bench at tt on the extracted filter put the notch at 49.9948 Hz, 0.0135 % below the z-model with all the wiring (``signoff sim signoff/notch_filter.toml response --corner tt --samples 0``, this tree).
 
 Before the lanes of the capacitor array were ordered by kind (see Capacitor array), the array ran hp2 between v1, vin and vout in its bottom-plate lanes, and the filter's extraction coupled hp2 to v1 by 89 fF, to vout by 41 fF and to vin by 21 fF. A coupling from v1 into hp2 adds to C3 in the second integrator's phase 1, and the benches put the notch at 51.90 to 52.38 Hz and 20.1 to 22.1 dB at 50 Hz (commit b775423). With the lanes ordered and before the summing nodes were folded in, the response bench at tt gave 49.9580 Hz and 55.5 dB, against 49.9643 Hz from the z-model with the wiring; with the fold it gave 49.9870 Hz and 64.4 dB (a copy of the tree, the clear switches and gate lines still as in commit b775423).
 

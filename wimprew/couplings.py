@@ -1,24 +1,3 @@
-"""Wiring capacitance of the extracted filter at its quiet nodes, and what it does to the notch.
-
-The extracted netlists of the sign-off hold one wiring capacitor (a line Cw...) for each pair of
-nets that couple. The OTA's own wiring is in its gain table already (cin and cgd of the OTA bench
-on its extracted cell), so the OTA cell's couplings are taken off the filter's, pin by pin for
-both OTAs. What is left is the filter's own wiring.
-
-Each net takes a node of the z-model in each phase (PHASES): a summing node joins the OTA input in
-phase 2, a holding plate and the top plate of a small capacitor join the summing node in phase 1
-and vcm in phase 2, the bottom plate of a small capacitor takes its input in one phase and vcm in
-the other. Supplies, vcm, the clock and clear nets and the inner nets of the bias and the clock
-generator stand at a fixed level at the end of each phase, so they count as vcm. Every wiring
-capacitor that touches a quiet net (one that sits near vcm at the end of each phase) goes into
-the z-model's biquad as a capacitor between those nodes.
-
-Magic gives each MiM unit about 9.5 fF between its plates beside the device, so a capacitor's
-two plate nets couple in proportion to its units; these pairs are shown apart ("plates").
-
-The summing-node capacitance of an integrator, which the prewarp takes as a grounded input, is
-the capacitance to vcm of the nets that sit on its summing node in phase 1.
-"""
 import argparse
 import re
 import sys
@@ -41,6 +20,9 @@ FIXED_PREFIXES = ("xbias_", "xclock_", "xclr_")
 INTEGRATORS = {"C1": "s1", "C2": "s2"}     # integrating capacitor and summing node
 OTAS = {"xota1": {"vinp": "vcm", "vinn": "x1", "vout": "v1", "ibias": "ib1", "vdda": "vdda", "vss": "vss"},
         "xota2": {"vinp": "vcm", "vinn": "x2", "vout": "vout", "ibias": "ib2", "vdda": "vdda", "vss": "vss"}}
+# Supplies, vcm, clock and clear lines and the inner nets of the bias and clock generator stand at a
+# fixed level at the end of each phase, so they count as vcm. The OTA's own wiring is in its gain
+# table (cin and cgd from its extracted cell), so it is taken off pin by pin.
 WIRE = re.compile(r"^Cw\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SHOWN_FF = 0.5          # couplings below this are summed, not listed
 BUDGET_PERCENT = 0.05   # the wiring-coupling line of the notch error budget
@@ -254,7 +236,8 @@ def text(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m wimprew.couplings", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 -m wimprew.couplings",
+                                     description="wiring of the extracted filter at its quiet nets, and the notch")
     parser.add_argument("filter_netlist")
     parser.add_argument("ota_netlist")
     parser.add_argument("--plan", default="design/plan.json")

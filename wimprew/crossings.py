@@ -1,10 +1,3 @@
-"""The crossings configuration: every combination of the specification's ranges not already a corner.
-
-``python3 -m wimprew.crossings > signoff/crossings.toml`` writes it. The file takes the filter's
-configuration whole and adds one corner for each combination of the five processes, both supply
-ends, both temperature ends and both passive corners that the locked corners do not hold, so
-``make crossings`` runs the response bench at all 40 combinations and at tt on the extracted filter.
-"""
 import sys
 import tomllib
 from pathlib import Path

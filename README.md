@@ -11,7 +11,7 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
 | filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), an inverter (in the library, no longer in the filter), bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter) |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 69,171 um2 (Layout of the filter). Every bench runs on the extracted filter at every corner. passband_500hz, supply_current, area, the start-up and the clear rows are met. notch_frequency, attenuation_50hz, psrr_1khz and passband_5hz miss after extraction, mostly through couplings inside the capacitor array, so they and the three faults that their rows carry are pending, and the configuration ends SIGNOFF OPEN |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 68,597 um2 (Layout of the filter). Every binding row is met on the extracted filter at every corner: the notch within 0.065 % of 50 Hz, at least 56.3 dB at 50 Hz, psrr_1khz at least 47.3 dB ("The filter after extraction" in Schematic-level runs of the notch filter). Two faults are not caught (ki89_phase_swapped, ota_bias_to_vdda), so the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
@@ -28,7 +28,7 @@ The folder beside the repository, ../shared, holds the locked limits and the ref
 
 Two commands, from the repository root:
 
-    pip install -e '.[test]' && make          # size, build every netlist and layout, check the guard rings, signoff run on every configuration
+    pip install -e '.[test]' && make          # size, build every netlist and layout, check the guard rings and the wiring, signoff run on every configuration
     pip install -e '.[test]' && make test     # the tests
 
 The last lines of `make` give one verdict per configuration, each the last line of that configuration's `signoff run`:
