@@ -1200,7 +1200,7 @@ Eight faults are [[fault]] entries of signoff/notch_filter.toml, each a patch th
 
 The figures seen come from ``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0`` on a patched copy, and for ota_bias_to_vdda from ``signoff sim signoff/notch_filter.toml psrr --schematic`` on a copy of commit d4f413b with the patch applied.
 
-With the layout in the configuration, every fault is built with ``make renew netlist benches layout`` and judged on the extracted filter. ``signoff run signoff/notch_filter.toml`` on six cores judged them as follows, on the working tree that became commit 3df02a0 before its last two changes: array_lanes_unshielded was not yet in the configuration and was run by hand on a copy of the tree with its patch applied (``make wiringcheck``), and guard_ring_deleted errored because the filter's GDS still held the unused inverter as a second top cell, which the ring check read. Commit 3df02a0 leaves the inverter out, and ``make ringcheck`` passes on its clean tree. The .ci/run of the closing commit judges all eight.
+With the layout in the configuration, every fault is built with ``make renew netlist benches layout`` and judged on the extracted filter. ``signoff run signoff/notch_filter.toml`` on six cores judged them as follows, on the working tree that became commit 3df02a0 before its last two changes: array_lanes_unshielded was not yet in the configuration and was run by hand on a copy of the tree with its patch applied (``make wiringcheck``), and guard_ring_deleted errored because the filter's GDS still held the unused inverter as a second top cell, which the ring check read. Commit 3df02a0 leaves the inverter out, and ``make ringcheck`` passes on its clean tree. The .ci/run of commit c9ac6ee judged all eight, with the same outcome for the other six.
 
 .. list-table::
    :header-rows: 1
@@ -1236,11 +1236,11 @@ With the layout in the configuration, every fault is built with ``make renew net
    * - guard_ring_deleted
      - layout/assemble.py leaves out the p+ ring around the OTAs and the bias
      - ``make ringcheck``: "no closed p+ ring around bias, ota and ota"
-     - see above
+     - caught in the .ci/run of commit c9ac6ee
    * - array_lanes_unshielded
      - layout/cap_array.py drops the two vss wires around the quiet wires in the lanes that carry driven bottom plates
      - ``make wiringcheck``: "beyond the budget"
-     - hp2 to v1 44.9 fF, to vin 37.0 fF; the wiring moves the z-model's notch by -0.135 %
+     - hp2 to v1 44.9 fF, to vin 37.0 fF; the wiring moves the z-model's notch by -0.135 %; caught in the .ci/run of commit c9ac6ee
 
 With both tails off the OTAs' outputs float, and the filter becomes a passive network of capacitors and switches. The tone still reaches vout through C7 and C2, about one half, as estimated. The ripple reaches it 5 to 10 dB more strongly than the estimate of the junction and overlap paths, so psrr_1khz lands at 43.5 to 49.9 dB over the corners and stays above its limit of 40 dB. The response bench on the same copy voids the run instead of failing its rows, because the dead filter leaves 461 uV of fit residual (tests/cases/response/dead_filter, ``miss:response_dead_filter``). A designer learns of a dead filter from the response rows as "not measured", which fails the sign-off but catches no fault.
 
@@ -1336,6 +1336,8 @@ The whole ``.ci/run`` on a fresh clone of commit b94d98e (schematic benches) und
 With every bench on the extracted filter, the whole ``.ci/run`` on a fresh clone of commit b775423 under ``taskset -c 0,1`` passed in 3,379 s: install 6 s, size 5, netlist 1, benches 3, layout 3, ringcheck 1, tests 59, the OTA's sign-off 16, the cells' 28, the filter's 3,255 (2,560 s of benches and 694 s of faults) and the brown-out monitor's 1. This is 11 minutes over the 45 minutes that the two-core budget allows, and within the limit of 60. The benches grew by 791 s, more than the 350 s or so that a period's 1.2 times the schematic's cost would give. Short runs on the machine's other cores (tests, layout builds and two response decks) went on beside it for part of the time, and the rest of the growth was not traced. The faults grew by 183 s, because c1_unit_removed, ki89_phase_swapped and ota_bias_to_vdda still simulate their rows at every corner (about 7 minutes, beside each other) before signoff reports that those rows miss without them. The cost of a period on the extracted filter is where the time has to come back from: at tt the extracted response deck has 837 equations against the schematic's 777, about the same number of timepoints (6,371 against 6,230 over 4.5 periods), and 19 % more load time and 62 % more factor time per timepoint. Neither ``.save`` of only the probed nodes (72.2 against 72.0 CPU s) nor KLU in place of the sparse solver (78.0 s) made a run cheaper.
 
 The .ci/run of commit 5e88177 (the design of commit b775423) on a fresh clone under ``taskset -c 0,1`` passed in 3,625 s, over the 60 minutes by 25 s: install 10 s, tools 1, size 8, netlist 0, benches 5, layout 4, ringcheck 1, tests 73, the OTA's sign-off 13, the cells' 32, the filter's 3,477 (2,718 s of benches and 758 s of faults) and the brown-out monitor's 1. Two sign-offs of the filter and other runs used the machine's other six cores for most of that time, against the 3,379 s of commit b775423's run.
+
+With every row met on the extracted filter and all eight faults judged, the .ci/run of commit c9ac6ee on a fresh clone under ``taskset -c 0,1``, with nothing else on the machine, passed in 3,114 s: install 8 s, tools 0, size 8, netlist 0, benches 5, layout 4, ringcheck 1, wiringcheck 7, tests 66, the OTA's sign-off 15, the cells' 30, the filter's 2,969 (2,355 s of benches and 614 s of faults) and the brown-out monitor's 0. That is 414 s over the 45 minutes of the two-core budget and within the limit of 60.
 
 A clock period's cost on the extracted filter against the schematic's, from ngspice's ``rusage all`` after the first of the two runs of the response deck at tt (16.5 periods), each run folder copied from ``signoff sim`` and run by ngspice pinned to one core while sign-off runs used six other cores, on the tree of commit 3df02a0:
 

@@ -194,8 +194,8 @@ Sizes and figures from ``signoff run signoff/cells.toml`` on the tree of the com
      - In the filter
    * - cap_array
      - layout/cap_array.py
-     - 222.38 x 151.52
-     - 33,695
+     - 222.38 x 151.48
+     - 33,686
      - 36,000
      - 2,758
      - 1
@@ -249,7 +249,7 @@ Sizes and figures from ``signoff run signoff/cells.toml`` on the tree of the com
      - 1.0
      - 5
 
-The cells of one filter add up to 48,395 um2 (51,988 um2 at their budgets), against the target of 60,000 um2 for the whole filter and the specification's 100,000 um2. The clear inverter (inv) joined them with the filter's assembly and left again when the clear switches across C1 and C2 became NMOS; it stays in the library, signed off with the other cells. The OTA's figures are those of "OTA" (Layout), its own sign-off.
+The cells of one filter add up to 48,386 um2 (51,988 um2 at their budgets), against the target of 60,000 um2 for the whole filter and the specification's 100,000 um2. The clear inverter (inv) joined them with the filter's assembly and left again when the clear switches across C1 and C2 became NMOS; it stays in the library, signed off with the other cells. The OTA's figures are those of "OTA" (Layout), its own sign-off.
 
 Capacitor array
 ---------------
@@ -260,7 +260,7 @@ The picture is made from the GDS by ``make picture`` (layout/picture.py). Each s
 
 - The top plates (capm, reached in met4) go to the summing and holding nodes, and the bottom plates (met3) to the driven nodes, as the first node of each MiM line in the netlist says.
 - Wires run in lanes between the columns. The odd columns are mirrored, so the lanes alternate between lanes that face the units' contact strips (bottom plates) and lanes that face their top plates. Every pin is labelled on met4 at the left edge.
-- The nets come in two kinds. Quiet nets sit near vcm at the end of every phase: the top plates (s1, s2, x1, x2, b3 to b6) and the holding plates hp1 and hp2, which are bottom plates. Driven nets are the other bottom plates (v1, vout, vin, a3 to a6). In every lane the quiet wires lie side by side between two vss wires, at the place among the driven ones where the fewest stubs cross a wire of the other kind (``lane_order``), and the quiet nets take the upper channel between two vss tracks while the driven ones take the lower. The first layout ran hp1 and hp2 among the driven wires with no shield and put a vss wire between every two top-plate wires: the array's extraction coupled hp2 to v1 by 87 fF, to vout by 41 fF and to vin by 21 fF. Ordered by kind, the array is 33,695 um2 against 35,174 um2, and its extraction gives 9.1, 14.3 and 15.1 fF, almost all from units stacked over and under each other ("Couplings after extraction" above).
+- The nets come in two kinds. Quiet nets sit near vcm at the end of every phase: the top plates (s1, s2, x1, x2, b3 to b6) and the holding plates hp1 and hp2, which are bottom plates. Driven nets are the other bottom plates (v1, vout, vin, a3 to a6). In every lane the quiet wires lie side by side between two vss wires, at the place among the driven ones where the fewest stubs cross a wire of the other kind (``lane_order``), and the quiet nets take the upper channel between two vss tracks while the driven ones take the lower. The first layout ran hp1 and hp2 among the driven wires with no shield and put a vss wire between every two top-plate wires: the array's extraction coupled hp2 to v1 by 87 fF, to vout by 41 fF and to vin by 21 fF. Ordered by kind, the array is 33,686 um2 against 35,174 um2, and its extraction gives 9.2, 14.3 and 15.1 fF, almost all from units stacked over and under each other ("Couplings after extraction" above).
 - No wire crosses the plates of a C1, C2 or C7 unit.
 - Each piece is placed on its capacitor's site nearest the centre of the array.
 
