@@ -431,7 +431,7 @@ The sign-off run of ``.ci/run`` on commit 5111c55 (16 periods a run) gives:
      - 0.0297
      - 0.23
 
-Every row is met on the schematic, the notch by 0.43 Hz and the attenuation by 9.0 dB at fs_hot. The notch lies above 50 Hz at every corner because the schematic OTA lacks the gate-drain overlap that the prewarp takes from the OTA's layout (see The tt tone with the OTA's capacitances in the prewarp). The 40 mismatch samples at tt give a notch of 50.0648 Hz mean with a sigma of 0.0162 Hz, so 0.049 Hz (0.097 %) at 3 sigma, and 47.4 to 53.6 dB at 50 Hz. The stretch row notch_spread_mc prints as missed, because signoff reads its 3sigma statistic as the mean plus and minus 3 sigma (50.016 to 50.113 Hz) against the locked maximum of 0.25 Hz. The spread itself is a fifth of that maximum. ``make mc SEEDS=300`` (300 samples at tt on the same deck, commit 5111c55) gives 50.0603 Hz mean, a sigma of 0.0165 Hz and so 0.050 Hz (0.099 %) at 3 sigma, with every sample between 50.014 and 50.103 Hz and 47.2 to 56.1 dB at 50 Hz. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it. The 300 samples took 13,970 CPU s.
+Every row is met on the schematic, the notch by 0.43 Hz and the attenuation by 9.0 dB at fs_hot. The notch lies above 50 Hz at every corner because the schematic OTA lacks the gate-drain overlap that the prewarp takes from the OTA's layout (see The tt tone with the OTA's capacitances in the prewarp). The 40 mismatch samples at tt give a notch of 50.0648 Hz mean with a sigma of 0.0162 Hz, so 0.049 Hz (0.097 %) at 3 sigma, and 47.4 to 53.6 dB at 50 Hz. That is a sigma over the mean of 3.2e-4, a fifth of the maximum of the stretch row notch_spread_mc (1.6666e-3, 0.5 % at 3 sigma). ``make mc SEEDS=300`` (300 samples at tt on the same deck, commit 5111c55) gives 50.0603 Hz mean, a sigma of 0.0165 Hz and so 0.050 Hz (0.099 %) at 3 sigma, with every sample between 50.014 and 50.103 Hz and 47.2 to 56.1 dB at 50 Hz. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it. The 300 samples took 13,970 CPU s.
 
 The long record (``make characterise``, 64 periods a run, the datasheet's figures) gives:
 
@@ -904,7 +904,9 @@ The specification binds after extraction. ``signoff run signoff/notch_filter.tom
      - 17.90 at sf_cold
      -
 
-The area is 68,597 um2 (326.94 x 209.81 um) against the specification's 100,000 um2, 8,597 um2 over our own target of 60,000 um2 ("Layout of the filter", The filter). The project's own start-up rows for the other ramps and rail orders hold the same limits with room to spare: the bias within 3e-5 of its operating point and the output 1.69 to 3.36 mV from vcm (worst with 1 ms ramps, vddd first, at sf_cold). The stretch rows print 3 sigma of 0.0504 Hz (0.10 %) over the 40 mismatch samples at tt, which signoff reads as the mean less and plus 3 sigma (49.9495 to 50.0504 Hz) against the locked maximum of 0.25 Hz and so marks missed; output noise of 154.8 to 230.4 uV; and 24.67 dB of 1 MHz square-ripple rejection at tt. ``make mc SEEDS=300`` on the extracted filter (commit 3df02a0, 3,479 s on eight cores, the crossings beside it for the first 15 minutes) gives 49.9972 Hz mean with a sigma of 0.0155 Hz, so 0.0465 Hz (0.093 %) at 3 sigma beside the 0.0504 Hz of the 40 samples, every sample between 49.935 and 50.038 Hz and 51.4 to 62.7 dB at 50 Hz, with no run voided. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it, as on the schematic (0.099 %).
+The rows psrr_1khz_vdda and psrr_1khz_vddd (1 kHz ripple on one rail alone, at least 40 dB) have no line in the table, because the psrr bench ripples vdda and vddd together and prints neither figure. Both stand pending.
+
+The area is 68,597 um2 (326.94 x 209.81 um) against the specification's 100,000 um2, 8,597 um2 over our own target of 60,000 um2 ("Layout of the filter", The filter). The project's own start-up rows for the other ramps and rail orders hold the same limits with room to spare: the bias within 3e-5 of its operating point and the output 1.69 to 3.36 mV from vcm (worst with 1 ms ramps, vddd first, at sf_cold). The stretch rows print 3 sigma of 0.0504 Hz (0.10 %) about a mean of 50.000 Hz over the 40 mismatch samples at tt, a sigma over the mean of 3.4e-4 against the 1.6666e-3 of notch_spread_mc; output noise of 154.8 to 230.4 uV; and 24.67 dB of 1 MHz square-ripple rejection at tt. ``make mc SEEDS=300`` on the extracted filter (commit 3df02a0, 3,479 s on eight cores, the crossings beside it for the first 15 minutes) gives 49.9972 Hz mean with a sigma of 0.0155 Hz, so 0.0465 Hz (0.093 %) at 3 sigma beside the 0.0504 Hz of the 40 samples, every sample between 49.935 and 50.038 Hz and 51.4 to 62.7 dB at 50 Hz, with no run voided. That is the capacitor mismatch line of the notch budget (0.1 % at 3 sigma) with the OTAs' and switches' mismatch in it, as on the schematic (0.099 %).
 
 The notch is within 0.065 % of 50 Hz at every corner, inside the budget's 0.42 % and our own 0.1 %. That follows from three changes of the layout and the prewarp, each in "Layout of the filter": the capacitor array's lanes ordered by kind (Capacitor array), the summing-node capacitance of the extraction folded into the prewarp (Couplings after extraction), and the clear switches and gate lines rearranged (Supply rejection after extraction). Before them (commit b775423) the extracted filter missed notch_frequency (51.90 to 52.38 Hz), attenuation_50hz (20.1 to 22.1 dB), psrr_1khz (39.5 dB at ff_hot) and passband_5hz (+0.71 to +0.90 dB). psrr_1khz meets the specification by 7.3 dB at ff_hot and misses our own 60 dB at every corner; the worst corners are the two at 3.0 V. The schematic, which lacks the wiring that the prewarp now folds in, puts the notch at 50.101 Hz with 47.3 dB at tt (``signoff sim signoff/notch_filter.toml response --corner tt --schematic --samples 0``, this tree).
 

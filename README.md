@@ -11,7 +11,7 @@ The method comes from "Reduction of the gain errors in finite gain insensitive s
 | OTA (`ota`) | sized by `wimprew size`, schematic, bench, layout with the input pair in its own n-well on the tail node, signed off by signoff/ota.toml |
 | filter's cells (`cells`) | capacitor array, switches (nsw, nsum, tg), an inverter (in the library, no longer in the filter), bias and clock generator drawn one by one, DRC- and LVS-clean, the clock generator's timing judged on its extracted cell, each held to its area budget, signed off by signoff/cells.toml (Layout of the filter) |
 | prewarp and z-model | `wimprew prewarp`, proven on VCVS benches (Z-model and the FGI integrators) |
-| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 68,597 um2 (Layout of the filter). Every binding row is met on the extracted filter at every corner: the notch within 0.065 % of 50 Hz, at least 56.3 dB at 50 Hz, psrr_1khz at least 47.3 dB ("The filter after extraction" in Schematic-level runs of the notch filter). Two faults are not caught (ki89_phase_swapped, ota_bias_to_vdda), so the configuration ends SIGNOFF OPEN |
+| notch filter (`notch_filter`) | schematic from `wimprew size` (Notch filter at transistor level), laid out whole by layout/assemble.py, DRC- and LVS-clean, 68,597 um2 (Layout of the filter). With vin within 200 mV of vcm, every binding row that the benches measure is met on the extracted filter at every corner: the notch within 0.065 % of 50 Hz, at least 56.3 dB at 50 Hz, psrr_1khz at least 47.3 dB for ripple on vdda and vddd with vin and vcm referred to vss ("The filter after extraction" in Schematic-level runs of the notch filter). Noise between vss and the ground of the vin and vcm sources reaches vout, and no PSRR row covers it (Notch filter at transistor level, Pins). The rows psrr_1khz_vdda and psrr_1khz_vddd are pending, because the psrr bench ripples both rails together. Two faults are not caught (ki89_phase_swapped, ota_bias_to_vdda), so the configuration ends SIGNOFF OPEN |
 | brown-out monitor (`brownout`) | not built (unbuilt:brownout). Its configuration holds the locked rows, every one pending, and ends SIGNOFF OPEN |
 
 Everything not met or not built yet is a row of signoff/pending, which CI prints.
