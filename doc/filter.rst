@@ -24,7 +24,7 @@ Pins
      - the only ground and the substrate tie. The rows psrr_1khz, psrr_1khz_vdda and psrr_1khz_vddd cover ripple on vdda and vddd with the sources of vin and vcm referred to vss. Noise between vss and the ground of those sources reaches vout through the capacitance of the summing and holding nodes to the substrate, and no PSRR row covers it
    * - vin
      - input
-     - signal, referred to vcm. The rows are measured with vin within 200 mV of vcm (a 100 mV peak tone plus levels of up to 100 mV in the response bench, a 100 mV peak tone in the psrr and clear benches, vin at vcm in the others), and they hold there at every corner. At larger inputs the first integrator's output v1 nears the rails, and a 1 V peak input at 50 Hz clips it and fails attenuation_50hz at ff_hot
+     - signal, referred to vcm. Every row that the benches print is measured with vin within 200 mV of vcm (a 100 mV peak tone plus levels of up to 100 mV in the response bench, a 100 mV peak tone in the psrr and clear benches, vin at vcm in the others) and holds there at every corner. At larger inputs the first integrator's output v1 nears the rails, and a 1 V peak input at 50 Hz clips it and fails attenuation_50hz at ff_hot
    * - vout
      - output
      - second integrator output, valid at the end of phase 1
